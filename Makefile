@@ -1,0 +1,48 @@
+# crossldo build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+CELLS := bias error_amp gain_stage transconductor pass_unit divider baseline_amp
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+.PHONY: all netlist bench test pytest signoff pending clean
+
+all: netlist
+
+netlist: $(NETLISTS) netlist/pass_array.spice
+
+# xschem exits 10 on a pin it cannot connect; any non-zero exit stops the build
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $<
+	@test -s $@
+
+netlist/pass_array.spice: netlist/make_pass_array.py
+	$(PYTHON) netlist/make_pass_array.py $@
+
+# main bench: the load step at the typical corner
+bench: netlist
+	signoff sim signoff/crossldo.toml load_step --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@start=$$(date +%s); \
+	signoff run signoff/crossldo.toml; status=$$?; \
+	echo "signoff run signoff/crossldo.toml: $$(( $$(date +%s) - start )) s wall"; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: netlist pytest pending signoff
+
+clean:
+	rm -rf build

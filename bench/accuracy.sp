@@ -1,0 +1,26 @@
+* crossldo untrimmed output error over a slow 0 to 50 mA sweep
+.include netlist/wires.spice
+.include netlist/pass_array.spice
+.include netlist/crossldo_core.spice
+.include netlist/crossldo.spice
+.param vdd=1.8 supply_ac=0
+.temp 27
+.option method=gear reltol=1e-4
+
+.include bench/sources.inc
+venable enable 0 {vdd}
+renable enable en 10k
+
+xdut vin 0 vout vref ibias en crossldo
+cload vout 0 100p
+iload vout 0 0
+
+.control
+set num_threads=1
+dc iload 0 50m 1m
+let error = abs(v(vout) - 1.2)
+meas dc error_worst max error
+let error_mv = error_worst*1000
+echo "error_mv = $&error_mv"
+.endc
+.end

@@ -1,0 +1,31 @@
+* crossldo load step, 0 to 50 mA and back with 1 us edges into 100 pF
+.include netlist/wires.spice
+.include netlist/pass_array.spice
+.include netlist/crossldo_core.spice
+.include netlist/crossldo.spice
+.param vdd=1.8 supply_ac=0 iload_high=50m
+.param t_rise=4u t_fall=16u t_edge=1u t_stop=28u
+.temp 27
+.option method=gear reltol=1e-4
+
+.include bench/sources.inc
+venable enable 0 {vdd}
+renable enable en 10k
+
+xdut vin 0 vout vref ibias en crossldo
+cload vout 0 100p
+iload vout 0 pwl(0 0 {t_rise} 0 {t_rise+t_edge} {iload_high} {t_fall} {iload_high} {t_fall+t_edge} 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* DC values at both loads, for the recovery band
+dc iload 0 50m 50m
+wrdata load_step_dc.dat v(vout)
+
+tran 2n 28u
+wrdata load_step.dat v(vout) v(xdut.xcore.pg) i(vsupply)
+.endc
+.end

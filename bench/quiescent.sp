@@ -1,0 +1,26 @@
+* crossldo quiescent current at no load, from a settled transient
+.include netlist/wires.spice
+.include netlist/pass_array.spice
+.include netlist/crossldo_core.spice
+.include netlist/crossldo.spice
+.param vdd=1.8 supply_ac=0
+.temp 27
+.option method=gear reltol=1e-4
+
+.include bench/sources.inc
+venable enable 0 {vdd}
+renable enable en 10k
+
+xdut vin 0 vout vref ibias en crossldo
+cload vout 0 100p
+
+.control
+set num_threads=1
+tran 10n 20u
+* VIN current plus the 2 uA drawn through the bias pin
+meas tran isupply avg i(vsupply) from=18u to=20u
+meas tran vbias_pin avg v(ibias) from=18u to=20u
+let iq_ua = (-isupply + 2e-6 - vbias_pin/20e6)*1e6
+echo "iq_ua = $&iq_ua"
+.endc
+.end
