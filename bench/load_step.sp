@@ -4,7 +4,7 @@
 .include netlist/crossldo_core.spice
 .include netlist/crossldo.spice
 .param vdd=1.8 supply_ac=0 iload_high=50m
-.param t_rise=4u t_fall=16u t_edge=1u t_stop=28u
+.param t_rise=4u t_fall=16u t_edge=1u
 .temp 27
 .option method=gear reltol=1e-4
 
@@ -26,6 +26,6 @@ dc iload 0 50m 50m
 wrdata load_step_dc.dat v(vout)
 
 tran 2n 28u
-wrdata load_step.dat v(vout) v(xdut.xcore.pg) i(vsupply)
+wrdata load_step.dat v(vout) v(vin) v(xdut.xcore.pg) i(vsupply)
 .endc
 .end

@@ -21,6 +21,7 @@ cbias ibias 0 0.5p
 
 xdut vin 0 vout vref ibias en crossldo
 cload vout 0 100p
+iload vout 0 0
 
 .control
 set num_threads=1
@@ -30,7 +31,7 @@ set wr_vecnames
 * DC value with everything on
 alterparam enable_from=1
 reset
-op
+dc iload 0 1u 1u
 wrdata startup_dc.dat v(vout)
 
 * EN rising at 1 us, VIN already up

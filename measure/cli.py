@@ -1,0 +1,37 @@
+"""Command-line plumbing shared by the measurements: SPICE numbers, figure lines and the exit status.
+A measurement that fails prints its reason on stderr and exits with status 1, after the figures it could make."""
+
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from measure.waveform import MeasureError
+
+SCALE_FACTORS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*")
+
+
+def spice_number(text):
+    """A number as ngspice reads it: 20u, 50mA, 1.2, 1e-6."""
+    match = NUMBER.fullmatch(text.strip().lower())
+    if match is None:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}")
+    mantissa, factor = match.groups()
+    return float(mantissa) * SCALE_FACTORS.get(factor, 1.0)
+
+
+def decimal(value):
+    return np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="-")
+
+
+def run(program, groups):
+    """Print each group of figures as it comes; stop with status 1 at the first failure."""
+    try:
+        for figures in groups:
+            for name, value in figures.items():
+                print(f"{name} = {decimal(value)}", flush=True)
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        sys.exit(1)
