@@ -15,6 +15,8 @@ renable enable en 10k
 xdut vin 0 vout vref ibias en crossldo
 cload vout 0 100p
 iload vout 0 pwl(0 0 {t_rise} 0 {t_rise+t_edge} {iload_high} {t_fall} {iload_high} {t_fall+t_edge} 0)
+* the DC sweep moves this source, since a PWL source keeps its own value in DC
+iload_dc vout 0 0
 
 .control
 set num_threads=1
@@ -22,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 
 * DC values at both loads, for the recovery band
-dc iload 0 50m 50m
+dc iload_dc 0 50m 50m
 wrdata load_step_dc.dat v(vout)
 
 tran 2n 28u

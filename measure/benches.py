@@ -5,7 +5,7 @@ import os
 import sys
 
 from measure import load_step, loop, probes, startup
-from measure.cli import run
+from measure.cli import decimal
 from measure.waveform import MeasureError, dc_value, read_real
 
 # bench/load_step.sp
@@ -17,12 +17,17 @@ PASS_CURRENT = 1.2e-3
 # bench/startup.sp
 EVENT = 1e-6
 
+# review variants: bench/load_train.sp, bench/load_step_after_startup.sp, bench/load_step_small.sp
+TRAIN_SECOND_RISE = 12e-6
+TRAIN_SECOND_FALL = 24e-6
+AFTER_STARTUP_RISE = 23e-6
+AFTER_STARTUP_FALL = 36e-6
+SMALL_LOW = 45e-3
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("measure.benches: SIGNOFF_DIR is not set")
-    return folder
+
+def step_figures(wave, rise, fall, *dc_arguments):
+    return load_step.figures(load_step.parse_arguments(
+        [wave, "--rise", str(rise), "--fall", str(fall), "--edge", str(EDGE), *dc_arguments]))
 
 
 def review_probes(folder):
@@ -30,42 +35,84 @@ def review_probes(folder):
     time, (vout, vin, gate, supply) = read_real(os.path.join(folder, "load_step.dat"),
                                                 ["v(vout)", "v(vin)", "v(xdut.xcore.pg)", "i(vsupply)"])
     dc_light = dc_value(os.path.join(folder, "load_step_dc.dat"), "v(vout)", 0.0)
-    yield {
-        "pass_1m2_ns": 1e9 * probes.supply_rise_time(time, -supply, RISE, FALL, PASS_CURRENT),
-        "pg_headroom_v": probes.gate_headroom(time, vin, gate, RISE),
-        "dip_after_overshoot_mv": 1e3 * probes.dip_below_band(time, vout, FALL, dc_light),
-    }
+    yield {"pg_headroom_v": probes.gate_headroom(time, vin, gate, RISE)}
+    yield {"pass_1m2_ns": 1e9 * probes.supply_rise_time(time, -supply, RISE, FALL, PASS_CURRENT)}
+    yield {"dip_after_overshoot_mv": 1e3 * probes.dip_below_band(time, vout, FALL, dc_light)}
 
 
 def bench_load_step(folder):
-    load_step.main([os.path.join(folder, "load_step.dat"), "--rise", str(RISE), "--fall", str(FALL),
-                    "--edge", str(EDGE), "--dc", os.path.join(folder, "load_step_dc.dat")])
-    run("measure.benches", review_probes(folder))
+    return [step_figures(os.path.join(folder, "load_step.dat"), RISE, FALL,
+                         "--dc", os.path.join(folder, "load_step_dc.dat")),
+            review_probes(folder)]
 
 
 def bench_loop(folder):
-    loop.main([os.path.join(folder, "loop.dat"), "--ratio", "loop_gain"])
+    return [loop.figures(loop.parse_arguments([os.path.join(folder, "loop.dat"), "--ratio", "loop_gain"]))]
 
 
 def bench_startup(folder):
     dc = os.path.join(folder, "startup_dc.dat")
-    startup.main([os.path.join(folder, "startup_enable.dat"), "--start", str(EVENT), "--name", "enable_us",
-                  "--peak-name", "enable_peak_v", "--dc", dc])
-    startup.main([os.path.join(folder, "startup_supply.dat"), "--start", str(EVENT), "--name", "supply_us",
-                  "--peak-name", "supply_peak_v", "--dc", dc])
+    return [startup.figures(startup.parse_arguments(
+        [os.path.join(folder, f"startup_{event}.dat"), "--start", str(EVENT), "--name", f"{event}_us",
+         "--peak-name", f"{event}_peak_v", "--dc", dc])) for event in ("enable", "supply")]
 
 
-BENCHES = {"load_step": bench_load_step, "loop": bench_loop, "startup": bench_startup}
+def bench_load_train(folder):
+    """The second rising edge of the train, judged like the single step."""
+    return [step_figures(os.path.join(folder, "load_train.dat"), TRAIN_SECOND_RISE, TRAIN_SECOND_FALL,
+                         "--dc", os.path.join(folder, "load_train_dc.dat"))]
+
+
+def bench_after_startup(folder):
+    return [step_figures(os.path.join(folder, "after_startup.dat"), AFTER_STARTUP_RISE, AFTER_STARTUP_FALL,
+                         "--dc", os.path.join(folder, "after_startup_dc.dat"))]
+
+
+def bench_small_step(folder):
+    dc = os.path.join(folder, "small_step_dc.dat")
+    return [step_figures(os.path.join(folder, "small_step.dat"), RISE, FALL,
+                         "--dc-light", str(dc_value(dc, "v(vout)", SMALL_LOW)),
+                         "--dc-heavy", str(dc_value(dc, "v(vout)", 50e-3)))]
+
+
+BENCHES = {
+    "load_step": bench_load_step,
+    "loop": bench_loop,
+    "startup": bench_startup,
+    "load_train": bench_load_train,
+    "load_step_after_startup": bench_after_startup,
+    "load_step_small": bench_small_step,
+}
+
+
+def report(measurements):
+    """Print every figure that can be made; a measurement that fails stops there, with its reason on stderr.
+
+    The sign-off reads a missing figure as an unmet row, so a failed recovery does not hide the static error
+    measured in the same run. Returns the counts of printed figures and failed measurements.
+    """
+    printed = failed = 0
+    for groups in measurements:
+        try:
+            for figures in groups:
+                for name, value in figures.items():
+                    print(f"{name} = {decimal(value)}", flush=True)
+                    printed += 1
+        except MeasureError as error:
+            print(f"measure.benches: {error}", file=sys.stderr)
+            failed += 1
+    return printed, failed
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         raise SystemExit(f"usage: python3 -m measure.benches {{{','.join(BENCHES)}}}")
-    try:
-        BENCHES[arguments[0]](run_folder())
-    except MeasureError as error:
-        print(f"measure.benches: {error}", file=sys.stderr)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("measure.benches: SIGNOFF_DIR is not set")
+    printed, failed = report(BENCHES[arguments[0]](folder))
+    if printed == 0:
         sys.exit(1)
 
 

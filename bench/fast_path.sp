@@ -1,0 +1,57 @@
+fast path delay, peak and rest transconductance into the pass gate
+.param vdd=1.8
+.temp 27
+.include netlist/pass_array.spice
+
+* supply and bias
+Vin vin_src 0 {vdd}
+Rin vin_src vin 0.1
+Iib_gs ib_gs 0 2u
+Rib_gs ib_gs 0 20Meg
+Iib_tc ib_tc 0 2u
+Rib_tc ib_tc 0 20Meg
+Vena ena_src 0 {vdd}
+Rena ena_src ena 10k
+Vrestore restore_src 0 pwl 0 {vdd} 1u {vdd} 1.02u 0
+Rrestore restore_src restore 10k
+
+* reference and feedback, 10 mV step down at 3 us
+Vref vref_src 0 0.4
+Rref vref_src vref 10k
+Cref vref 0 2p
+Vfb fb_src 0 dc 0.4 ac 1 pwl 0 0.4 3u 0.4 3.001u 0.39
+Rfb fb_src fb 6.7k
+Cfb fb 0 0.2p
+
+* fast path into the real gate load
+xgs vin 0 fb vref gs_p gs_n ib_gs gain_stage
+xtc vin 0 gs_p gs_n pg_out ib_tc restore ena transconductor
+Vsense pg_out pg 0
+xpass vin pg vout pass_array
+Vout vout 0 1.2
+
+* the error amplifier is absent, so a weak source holds the gate at rest
+Vpg pg_hold 0 {vdd-0.6}
+Rpg pg_hold pg 100k
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+
+ac dec 20 100k 10meg
+let gm_us = mag(i(vsense))*1e6
+let fast_path_gm_rest_us = vecmax(gm_us)
+echo "fast_path_gm_rest_us = $&fast_path_gm_rest_us"
+
+tran 0.1n 4u 2.9u
+let iout = i(vsense)*1e6
+let hit = iout lt -150
+let first = time*hit + 5u*(1-hit)
+* a step that never reaches 150 uA prints 2000 ns, beyond any limit
+let fast_path_delay_ns = (vecmin(first) - 3u)*1e9
+let fast_path_peak_ua = -vecmin(iout)
+
+echo "fast_path_delay_ns = $&fast_path_delay_ns"
+echo "fast_path_peak_ua = $&fast_path_peak_ua"
+.endc
+.end

@@ -1,0 +1,30 @@
+* crossldo load train 0, 50, 0, 50 mA with 3 us dwell, 1 us edges into 100 pF
+.include netlist/wires.spice
+.include netlist/pass_array.spice
+.include netlist/crossldo_core.spice
+.include netlist/crossldo.spice
+.param vdd=1.8 supply_ac=0
+.temp 27
+.option method=gear reltol=1e-4
+
+.include bench/sources.inc
+venable enable 0 {vdd}
+renable enable en 10k
+
+xdut vin 0 vout vref ibias en crossldo
+cload vout 0 100p
+* rising edges at 4 and 12 us, falling at 8 and 24 us
+iload vout 0 pwl(0 0 4u 0 5u 50m 8u 50m 9u 0 12u 0 13u 50m 24u 50m 25u 0)
+* the DC sweep moves this source, since a PWL source keeps its own value in DC
+iload_dc vout 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc iload_dc 0 50m 50m
+wrdata load_train_dc.dat v(vout)
+tran 2n 36u
+wrdata load_train.dat v(vout)
+.endc
+.end
