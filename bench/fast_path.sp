@@ -1,6 +1,5 @@
 fast path delay, peak and rest transconductance into the pass gate
 .param vdd=1.8
-.temp 27
 .include netlist/pass_array.spice
 
 * supply and bias

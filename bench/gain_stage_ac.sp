@@ -1,6 +1,5 @@
 gain stage differential gain and bandwidth, loaded by the transconductor
 .param vdd=1.8
-.temp 27
 
 * supply and bias
 Vin vin_src 0 {vdd}
@@ -26,6 +25,7 @@ Vpg pg 0 {vdd-0.6}
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 ac dec 40 1k 1g
 let gain = mag(v(gs_p)-v(gs_n))
 meas ac gs_gain find gain at=2meg

@@ -1,6 +1,5 @@
 gain stage rest offset against its linear window
 .param vdd=1.8
-.temp 27
 
 * supply and bias
 Vin vin_src 0 {vdd}
@@ -12,10 +11,10 @@ Rib_tc ib_tc 0 20Meg
 Vena ena 0 {vdd}
 Vrestore restore 0 0
 
-* FB ramps 40 mV up and down from the rest point, 400 ns a ramp, above the coupling corner
+* FB ramps 60 mV up and down from the rest point, 400 ns a ramp, above the coupling corner
 Vref vref_src 0 0.4
 Rref vref_src vref 1k
-Vfb fb_src 0 dc 0.4 ac 1 pwl 0 0.4 1u 0.4 1.4u 0.44 1.8u 0.4 2.2u 0.36 2.6u 0.4
+Vfb fb_src 0 dc 0.4 ac 1 pwl 0 0.4 1u 0.4 1.4u 0.46 1.8u 0.4 2.2u 0.34 2.6u 0.4
 Rfb fb_src fb 1k
 
 xgs vin 0 fb vref gs_p gs_n ib_gs gain_stage
@@ -24,6 +23,7 @@ Vpg pg 0 {vdd-0.6}
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 op
 let rest = abs(v(gs_p)-v(gs_n))
 set rest_v = $&rest
@@ -36,13 +36,11 @@ echo "gs_offset_mv = $&gs_offset_mv"
 tran 0.5n 2.6u
 let vd = v(gs_p)-v(gs_n)
 let vi = v(fb)-v(vref)
-let slope = deriv(vd)/deriv(vi)
-let half = 0.5*$gain_v
-set half_v = $&half
+let excess = deriv(vd) - 0.5*$gain_v*deriv(vi)
 
 * first point on each ramp where the incremental gain has halved
-meas tran t_up when slope=$half_v fall=1 from=1.02u to=1.4u
-meas tran t_down when slope=$half_v fall=1 from=2.22u to=2.6u
+meas tran t_up when excess=0 fall=1 from=1.02u to=1.4u
+meas tran t_down when excess=0 rise=1 from=1.82u to=2.2u
 meas tran v_up find vi at=$&t_up
 meas tran v_down find vi at=$&t_down
 let gs_linear_mv = abs(v_up)*1e3

@@ -5,7 +5,6 @@
 .include netlist/crossldo.spice
 .param vdd=1.8 supply_ac=0 iload_high=50m
 .param t_rise=4u t_fall=16u t_edge=1u
-.temp 27
 .option method=gear reltol=1e-4
 
 .include bench/sources.inc
@@ -13,6 +12,8 @@ venable enable 0 {vdd}
 renable enable en 10k
 
 xdut vin 0 vout vref ibias en crossldo
+* the operating point needs a start near regulation to converge
+.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0
 cload vout 0 100p
 iload vout 0 pwl(0 0 {t_rise} 0 {t_rise+t_edge} {iload_high} {t_fall} {iload_high} {t_fall+t_edge} 0)
 * the DC sweep moves this source, since a PWL source keeps its own value in DC

@@ -4,7 +4,6 @@
 .include netlist/crossldo_core.spice
 .include netlist/crossldo.spice
 .param vdd=1.8 supply_ac=0
-.temp 27
 .option method=gear reltol=1e-4
 
 .include bench/sources.inc
@@ -12,6 +11,8 @@ venable enable 0 {vdd}
 renable enable en 10k
 
 xdut vin 0 vout vref ibias en crossldo
+* the operating point needs a start near regulation to converge
+.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0
 cload vout 0 100p
 * rising edges at 4 and 12 us, falling at 8 and 24 us
 iload vout 0 pwl(0 0 4u 0 5u 50m 8u 50m 9u 0 12u 0 13u 50m 24u 50m 25u 0)

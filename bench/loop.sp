@@ -3,7 +3,6 @@
 .include netlist/pass_array.spice
 .include netlist/crossldo_core.spice
 .param vdd=1.8 supply_ac=0 iload=0
-.temp 27
 .option method=gear reltol=1e-4
 
 .include bench/sources.inc
@@ -14,6 +13,8 @@ renable enable en 10k
 * gates, so the return ratio is -v(fb_div)/v(fb) and the DC loop stays closed.
 xdut vin 0 vout vref ibias en fb fb_div crossldo_core
 vbreak fb fb_div dc 0 ac 1
+* the operating point needs a start near regulation to converge
+.nodeset v(vout)=1.2 v(fb)=0.4 v(xdut.pg)=1.0
 cload vout 0 100p
 iload vout 0 {iload}
 

@@ -4,7 +4,6 @@
 .include netlist/crossldo_core.spice
 .include netlist/crossldo.spice
 .param vdd=1.8 supply_ac=1
-.temp 27
 .option method=gear reltol=1e-4
 
 .include bench/sources.inc
@@ -12,6 +11,8 @@ venable enable 0 {vdd}
 renable enable en 10k
 
 xdut vin 0 vout vref ibias en crossldo
+* the operating point needs a start near regulation to converge
+.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0
 cload vout 0 100p
 iload vout 0 50m
 

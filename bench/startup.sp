@@ -5,7 +5,6 @@
 .include netlist/crossldo.spice
 .param vdd=1.8
 .param supply_from=1 enable_from=0 enable_ramp=100n
-.temp 27
 .option method=gear reltol=1e-4
 
 * supply and EN start at 0 or at VIN (the *_from flags), and move from 1 us
@@ -20,6 +19,8 @@ rbias ibias 0 20meg
 cbias ibias 0 0.5p
 
 xdut vin 0 vout vref ibias en crossldo
+* the operating point needs a start near regulation to converge
+.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0
 cload vout 0 100p
 iload vout 0 0
 

@@ -1,0 +1,50 @@
+TITLE = 'transconductor, coupled PMOS pair, dead band, adaptive tail, push-pull onto PG'
+PORTS = ['VIN', 'VSS', 'INP', 'INN', 'PG', 'IB', 'RESTORE', 'ENA']
+
+NOTES = [
+    'Each half of the pair feeds its own remainder node, from which a 1.15 copy of the other side is taken away.',
+    'At balance both remainders are negative, so the outputs and the tail boost are off and the Gm at rest is near zero.',
+    'A remainder appears only where one side carries 1.15 times the other, about 5 mV at the input or 1 mV at FB.',
+    'The tail boost has a loop gain of 0.5, which doubles the tail on a large error and cannot hold it once the error is gone.',
+    'Coupling residue budget. The gain stage holds at most about 60 mV of differential output for a 2 us overshoot.',
+    'The coupling keeps 60 mV * (1 - exp(-2 us / 10 us)) = 11 mV of it, which then decays with 10 us.',
+    'That is below the 5 mV dead band only once it has decayed for 8 us, so a residue can nudge PG for a few us.',
+]
+
+# kind, name, nets in netlist order, sizes, reason
+DEVICES = [
+    ('pmos', 'MBIAS', ['IB', 'IB', 'VIN', 'VIN'], 'w=4u l=2u ng=1', '2 uA reference diode'),
+    ('pmos', 'MTAIL', ['CS', 'IB', 'VIN', 'VIN'], 'w=4u l=2u ng=1', '2 uA idle tail'),
+    ('pmos', 'MVCM', ['VCM', 'IB', 'VIN', 'VIN'], 'w=1u l=2u ng=1', '0.5 uA into RVCM'),
+    ('rhigh', 'RVCM', ['VCM', 'VSS'], 'w=0.5e-6 l=257e-6', '700 kohm, input bias near 0.35 V'),
+    ('cap', 'CINP', ['INP', 'GP'], 'w=36.5e-6 l=36.5e-6', '2 pF, large against 60 fF of gate'),
+    ('cap', 'CINN', ['INN', 'GN'], 'w=36.5e-6 l=36.5e-6', ''),
+    ('rhigh', 'RGP', ['GP', 'VCM'], 'w=0.5e-6 l=1838e-6', '5 Mohm, 10 us with the coupling'),
+    ('rhigh', 'RGN', ['GN', 'VCM'], 'w=0.5e-6 l=1838e-6', ''),
+    ('nmos', 'MRESTOREP', ['GP', 'RESTORE', 'VCM', 'VSS'], 'w=1u l=0.5u ng=1', 'holds GP at VCM while RESTORE is high'),
+    ('nmos', 'MRESTOREN', ['GN', 'RESTORE', 'VCM', 'VSS'], 'w=1u l=0.5u ng=1', ''),
+    ('pmos', 'MPCOPY', ['PCOPY', 'GP', 'CS', 'VIN'], 'w=8u l=0.5u ng=2', 'half of the GP side, weak inversion'),
+    ('pmos', 'MPREM', ['PREM', 'GP', 'CS', 'VIN'], 'w=8u l=0.5u ng=2', 'other half, into the pull-down remainder'),
+    ('pmos', 'MNCOPY', ['NCOPY', 'GN', 'CS', 'VIN'], 'w=8u l=0.5u ng=2', 'half of the GN side'),
+    ('pmos', 'MNREM', ['NREM', 'GN', 'CS', 'VIN'], 'w=8u l=0.5u ng=2', 'other half, into the pull-up remainder'),
+    ('nmos', 'MPCOPYDIODE', ['PCOPY', 'PCOPY', 'VSS', 'VSS'], 'w=2u l=1u ng=1', 'copy of the GP half'),
+    ('nmos', 'MNCOPYDIODE', ['NCOPY', 'NCOPY', 'VSS', 'VSS'], 'w=2u l=1u ng=1', 'copy of the GN half'),
+    ('nmos', 'MPSUBTRACT', ['PREM', 'NCOPY', 'VSS', 'VSS'], 'w=2.3u l=1u ng=1', '1.15 of the GN half, sets the dead band'),
+    ('nmos', 'MNSUBTRACT', ['NREM', 'PCOPY', 'VSS', 'VSS'], 'w=2.3u l=1u ng=1', '1.15 of the GP half'),
+    ('nmos', 'MPREMDIODE', ['PREM', 'PREM', 'VSS', 'VSS'], 'w=1u l=0.5u ng=1', 'pull-down remainder, small for a fast node'),
+    ('nmos', 'MNREMDIODE', ['NREM', 'NREM', 'VSS', 'VSS'], 'w=1u l=0.5u ng=1', 'pull-up remainder'),
+    ('nmos', 'MPULLDOWN', ['PG', 'PREM', 'VSS', 'VSS'], 'w=30u l=0.5u ng=6', '30 times the remainder; 60 rang in the loop'),
+    ('nmos', 'MPULLUPMIRROR', ['PULLUP_BIAS', 'NREM', 'VSS', 'VSS'], 'w=4u l=0.5u ng=1', '4 times the remainder'),
+    ('pmos', 'MPULLUPDIODE', ['PULLUP_BIAS', 'PULLUP_BIAS', 'VIN', 'VIN'], 'w=4u l=0.5u ng=1', ''),
+    ('pmos', 'MPULLUP', ['PG', 'PULLUP_BIAS', 'VIN', 'VIN'], 'w=30u l=0.5u ng=6', '7.5 times again, 30 in all'),
+    ('nmos', 'MBOOSTDOWN', ['BOOST', 'PREM', 'VSS', 'VSS'], 'w=1u l=0.5u ng=1', 'tail boost from either remainder'),
+    ('nmos', 'MBOOSTUP', ['BOOST', 'NREM', 'VSS', 'VSS'], 'w=1u l=0.5u ng=1', ''),
+    ('pmos', 'MBOOSTDIODE', ['BOOST', 'BOOST', 'VIN', 'VIN'], 'w=2u l=0.5u ng=1', ''),
+    ('pmos', 'MBOOST', ['CS', 'BOOST', 'VIN', 'VIN'], 'w=2u l=0.5u ng=1', 'loop gain 0.5, twice the tail at full error'),
+    ('pmos', 'MENABLEP', ['ENA_N', 'ENA', 'VIN', 'VIN'], 'w=1u l=0.5u ng=1', 'local inverter for the off switches'),
+    ('nmos', 'MENABLEN', ['ENA_N', 'ENA', 'VSS', 'VSS'], 'w=1u l=0.5u ng=1', ''),
+    ('nmos', 'MOFFDOWN', ['PREM', 'ENA_N', 'VSS', 'VSS'], 'w=1u l=0.5u ng=1', 'outputs off while ENA is low'),
+    ('nmos', 'MOFFUP', ['NREM', 'ENA_N', 'VSS', 'VSS'], 'w=1u l=0.5u ng=1', ''),
+    ('pmos', 'MOFFPULLUP', ['PULLUP_BIAS', 'ENA', 'VIN', 'VIN'], 'w=1u l=0.5u ng=1', ''),
+    ('pmos', 'MOFFBOOST', ['BOOST', 'ENA', 'VIN', 'VIN'], 'w=1u l=0.5u ng=1', ''),
+]
