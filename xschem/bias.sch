@@ -66,14 +66,14 @@ C {devices/lab_pin.sym} 420 130 0 1 {name=l33 lab=ENA}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l34 lab=ENA_N}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l35 lab=VIN}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l36 lab=VIN}
-C {sg13g2_pr/rhigh.sym} 1100 100 0 0 {name=RDELAY w=0.5e-6 l=150e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1100 100 0 0 {name=RDELAY w=0.5e-6 l=680e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 70 0 0 {name=l37 lab=ENA}
 C {devices/lab_pin.sym} 1100 130 0 0 {name=l38 lab=DELAY}
-T {about 440 kohm} 1160 140 0 0 0.2 0.2 {}
+T {about 2 Mohm} 1160 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=CDELAY model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 70 0 0 {name=l39 lab=DELAY}
 C {devices/lab_pin.sym} 1800 130 0 0 {name=l40 lab=VSS}
-T {5.4 pF, crosses mid-supply about 2 us after EN} 1860 140 0 0 0.2 0.2 {}
+T {5.4 pF, crosses mid-supply about 8 us after EN, once VOUT has settled} 1860 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 100 0 0 {name=MDELAYRESET w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 70 0 1 {name=l41 lab=DELAY}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l42 lab=ENA_N}

@@ -15,8 +15,10 @@ C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VOUT}
 C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=IB}
 C {devices/iopin.sym} -400 -20 0 0 {name=p8 lab=ENA}
 T {Both output gates float on rhigh and are driven across through cap_cmim.} -400 60 0 0 0.2 0.2 {}
-T {MJOINLOW and MJOINHIGH tie both gates to a collapsed first-stage node} -400 85 0 0 0.2 0.2 {}
-T {on large errors only, so one output device is off.} -400 110 0 0 0.2 0.2 {}
+T {MJOINLOW ties both gates to the collapsed first-stage node on large overshoots.} -400 85 0 0 0.2 0.2 {}
+T {MJOINHIGH lifts both gates toward VIN on large undershoots, through 1 uA sources so that the} -400 110 0 0 0.2 0.2 {}
+T {current fed back into DRAIN_FB stays below the trip point of TRIGGER and cannot hold it.} -400 135 0 0 0.2 0.2 {}
+T {on large errors only, so one output device is off.} -400 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MBIAS w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l2 lab=IB}
@@ -131,24 +133,36 @@ C {devices/lab_pin.sym} 2520 500 0 1 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 700 0 0 {name=MJOINHIGH1 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 730 0 1 {name=l73 lab=PULLDOWN_GATE}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l74 lab=TRIGGER}
-C {devices/lab_pin.sym} 420 670 0 1 {name=l75 lab=PULLUP_BIAS}
+C {devices/lab_pin.sym} 420 670 0 1 {name=l75 lab=JOIN_DOWN}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l76 lab=VIN}
 T {on once TRIGGER trips} 460 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 700 0 0 {name=MJOINHIGH2 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 730 0 1 {name=l77 lab=PULLUP_GATE}
 C {devices/lab_pin.sym} 1080 700 0 0 {name=l78 lab=TRIGGER}
-C {devices/lab_pin.sym} 1120 670 0 1 {name=l79 lab=PULLUP_BIAS}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l79 lab=JOIN_UP}
 C {devices/lab_pin.sym} 1120 700 0 1 {name=l80 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 700 0 0 {name=MCLAMP w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 730 0 1 {name=l81 lab=PG}
-C {devices/lab_pin.sym} 1780 700 0 0 {name=l82 lab=ENA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 700 0 0 {name=MJOINSOURCEDOWN w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 730 0 1 {name=l81 lab=JOIN_DOWN}
+C {devices/lab_pin.sym} 1780 700 0 0 {name=l82 lab=IB}
 C {devices/lab_pin.sym} 1820 670 0 1 {name=l83 lab=VIN}
 C {devices/lab_pin.sym} 1820 700 0 1 {name=l84 lab=VIN}
-T {holds the pass device off while ENA is low} 1860 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 700 0 0 {name=CMILLER1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 670 0 0 {name=l85 lab=PG}
-C {devices/lab_pin.sym} 2500 730 0 0 {name=l86 lab=VOUT}
-T {two of 7.4 pF, PG dominant} 2560 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CMILLER2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 870 0 0 {name=l87 lab=PG}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l88 lab=VOUT}
+T {1 uA toward VIN, lifts the pull-down gate 0.2 V over RPULLDOWN} 1860 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 700 0 0 {name=MJOINSOURCEUP w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 730 0 1 {name=l85 lab=JOIN_UP}
+C {devices/lab_pin.sym} 2480 700 0 0 {name=l86 lab=IB}
+C {devices/lab_pin.sym} 2520 670 0 1 {name=l87 lab=VIN}
+C {devices/lab_pin.sym} 2520 700 0 1 {name=l88 lab=VIN}
+T {1 uA, turns the pull-up off} 2560 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MCLAMP w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l89 lab=PG}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l90 lab=ENA}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l91 lab=VIN}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l92 lab=VIN}
+T {holds the pass device off while ENA is low} 460 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=CMILLER1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 870 0 0 {name=l93 lab=PG}
+C {devices/lab_pin.sym} 1100 930 0 0 {name=l94 lab=VOUT}
+T {two of 7.4 pF, PG dominant} 1160 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=CMILLER2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 870 0 0 {name=l95 lab=PG}
+C {devices/lab_pin.sym} 1800 930 0 0 {name=l96 lab=VOUT}

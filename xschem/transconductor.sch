@@ -14,13 +14,14 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=PG}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=IB}
 C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=RESTORE}
 C {devices/iopin.sym} -400 -20 0 0 {name=p8 lab=ENA}
-T {Each half of the pair feeds its own remainder node, from which a 1.15 copy of the other side is taken away.} -400 60 0 0 0.2 0.2 {}
+T {Each half of the pair feeds its own remainder node, from which 1.3 times the other side is taken away.} -400 60 0 0 0.2 0.2 {}
 T {At balance both remainders are negative, so the outputs and the tail boost are off and the Gm at rest is near zero.} -400 85 0 0 0.2 0.2 {}
-T {A remainder appears only where one side carries 1.15 times the other, about 5 mV at the input or 1 mV at FB.} -400 110 0 0 0.2 0.2 {}
-T {The tail boost has a loop gain of 0.5, which doubles the tail on a large error and cannot hold it once the error is gone.} -400 135 0 0 0.2 0.2 {}
-T {Coupling residue budget. The gain stage holds at most about 60 mV of differential output for a 2 us overshoot.} -400 160 0 0 0.2 0.2 {}
-T {The coupling keeps 60 mV * (1 - exp(-2 us / 10 us)) = 11 mV of it, which then decays with 10 us.} -400 185 0 0 0.2 0.2 {}
-T {That is below the 5 mV dead band only once it has decayed for 8 us, so a residue can nudge PG for a few us.} -400 210 0 0 0.2 0.2 {}
+T {A remainder appears only where one side carries 1.3 times the other, about 9 mV at the input or 1.6 mV at FB.} -400 110 0 0 0.2 0.2 {}
+T {With 1.15 the dead band closed at fast_cold, where the remainders idled on and the margin at 0 mA fell to 18 deg.} -400 135 0 0 0.2 0.2 {}
+T {The tail boost has a loop gain of 0.5, which doubles the tail on a large error and cannot hold it once the error is gone.} -400 160 0 0 0.2 0.2 {}
+T {Coupling residue budget. A start-up or a long overshoot moves the gain-stage outputs by up to 60 mV for 2 us.} -400 185 0 0 0.2 0.2 {}
+T {With 1 us the coupling keeps 60 mV * exp(-2) = 8 mV once they return, inside the 9 mV dead band, and it halves every 0.7 us.} -400 210 0 0 0.2 0.2 {}
+T {With 10 us a residue of 25 mV outlived the restore release and drove PG the wrong way for 20 us at fast_hot.} -400 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MBIAS w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l2 lab=IB}
@@ -50,11 +51,11 @@ T {2 pF, large against 60 fF of gate} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=CINN model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -130 0 0 {name=l17 lab=INN}
 C {devices/lab_pin.sym} 1100 -70 0 0 {name=l18 lab=GN}
-C {sg13g2_pr/rhigh.sym} 1800 -100 0 0 {name=RGP w=0.5e-6 l=1838e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 -100 0 0 {name=RGP w=0.5e-6 l=184e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 -130 0 0 {name=l19 lab=GP}
 C {devices/lab_pin.sym} 1800 -70 0 0 {name=l20 lab=VCM}
-T {5 Mohm, 10 us with the coupling} 1860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2500 -100 0 0 {name=RGN w=0.5e-6 l=1838e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {500 kohm, 1 us with the coupling} 1860 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2500 -100 0 0 {name=RGN w=0.5e-6 l=184e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2500 -130 0 0 {name=l21 lab=GN}
 C {devices/lab_pin.sym} 2500 -70 0 0 {name=l22 lab=VCM}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MRESTOREP w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -104,18 +105,18 @@ C {devices/lab_pin.sym} 2480 300 0 0 {name=l52 lab=NCOPY}
 C {devices/lab_pin.sym} 2520 330 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 2520 300 0 1 {name=l54 lab=VSS}
 T {copy of the GN half} 2560 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=MPSUBTRACT w=2.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=MPSUBTRACT w=2.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l55 lab=PREM}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l56 lab=NCOPY}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l58 lab=VSS}
-T {1.15 of the GN half, sets the dead band} 460 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MNSUBTRACT w=2.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.3 of the GN half, sets the dead band} 460 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MNSUBTRACT w=2.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 470 0 1 {name=l59 lab=NREM}
 C {devices/lab_pin.sym} 1080 500 0 0 {name=l60 lab=PCOPY}
 C {devices/lab_pin.sym} 1120 530 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1120 500 0 1 {name=l62 lab=VSS}
-T {1.15 of the GP half} 1160 540 0 0 0.2 0.2 {}
+T {1.3 of the GP half} 1160 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 500 0 0 {name=MPREMDIODE w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l63 lab=PREM}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l64 lab=PREM}

@@ -3,7 +3,9 @@ PORTS = ['VIN', 'VSS', 'VREF', 'FB', 'PG', 'VOUT', 'IB', 'ENA']
 
 NOTES = [
     'Both output gates float on rhigh and are driven across through cap_cmim.',
-    'MJOINLOW and MJOINHIGH tie both gates to a collapsed first-stage node',
+    'MJOINLOW ties both gates to the collapsed first-stage node on large overshoots.',
+    'MJOINHIGH lifts both gates toward VIN on large undershoots, through 1 uA sources so that the',
+    'current fed back into DRAIN_FB stays below the trip point of TRIGGER and cannot hold it.',
     'on large errors only, so one output device is off.',
 ]
 
@@ -29,8 +31,10 @@ DEVICES = [
     ('cap', 'CPULLDOWN', ['PULLUP_BIAS', 'PULLDOWN_GATE'], 'w=42e-6 l=42e-6', '2.6 pF against 1.4 pF of gate'),
     ('nmos', 'MJOINLOW1', ['PULLUP_GATE', 'DRAIN_REF', 'DRAIN_FB', 'VSS'], 'w=2u l=0.45u ng=1', 'on once DRAIN_FB falls a threshold below DRAIN_REF'),
     ('nmos', 'MJOINLOW2', ['PULLDOWN_GATE', 'DRAIN_REF', 'DRAIN_FB', 'VSS'], 'w=2u l=0.45u ng=1', ''),
-    ('pmos', 'MJOINHIGH1', ['PULLDOWN_GATE', 'TRIGGER', 'PULLUP_BIAS', 'VIN'], 'w=2u l=0.45u ng=1', 'on once TRIGGER trips'),
-    ('pmos', 'MJOINHIGH2', ['PULLUP_GATE', 'TRIGGER', 'PULLUP_BIAS', 'VIN'], 'w=2u l=0.45u ng=1', ''),
+    ('pmos', 'MJOINHIGH1', ['PULLDOWN_GATE', 'TRIGGER', 'JOIN_DOWN', 'VIN'], 'w=2u l=0.45u ng=1', 'on once TRIGGER trips'),
+    ('pmos', 'MJOINHIGH2', ['PULLUP_GATE', 'TRIGGER', 'JOIN_UP', 'VIN'], 'w=2u l=0.45u ng=1', ''),
+    ('pmos', 'MJOINSOURCEDOWN', ['JOIN_DOWN', 'IB', 'VIN', 'VIN'], 'w=4u l=2u ng=1', '1 uA toward VIN, lifts the pull-down gate 0.2 V over RPULLDOWN'),
+    ('pmos', 'MJOINSOURCEUP', ['JOIN_UP', 'IB', 'VIN', 'VIN'], 'w=4u l=2u ng=1', '1 uA, turns the pull-up off'),
     ('pmos', 'MCLAMP', ['PG', 'ENA', 'VIN', 'VIN'], 'w=2u l=0.45u ng=1', 'holds the pass device off while ENA is low'),
     ('cap', 'CMILLER1', ['PG', 'VOUT'], 'w=70e-6 l=70e-6', 'two of 7.4 pF, PG dominant'),
     ('cap', 'CMILLER2', ['PG', 'VOUT'], 'w=70e-6 l=70e-6', ''),

@@ -2,13 +2,14 @@ TITLE = 'transconductor, coupled PMOS pair, dead band, adaptive tail, push-pull 
 PORTS = ['VIN', 'VSS', 'INP', 'INN', 'PG', 'IB', 'RESTORE', 'ENA']
 
 NOTES = [
-    'Each half of the pair feeds its own remainder node, from which a 1.15 copy of the other side is taken away.',
+    'Each half of the pair feeds its own remainder node, from which 1.3 times the other side is taken away.',
     'At balance both remainders are negative, so the outputs and the tail boost are off and the Gm at rest is near zero.',
-    'A remainder appears only where one side carries 1.15 times the other, about 5 mV at the input or 1 mV at FB.',
+    'A remainder appears only where one side carries 1.3 times the other, about 9 mV at the input or 1.6 mV at FB.',
+    'With 1.15 the dead band closed at fast_cold, where the remainders idled on and the margin at 0 mA fell to 18 deg.',
     'The tail boost has a loop gain of 0.5, which doubles the tail on a large error and cannot hold it once the error is gone.',
-    'Coupling residue budget. The gain stage holds at most about 60 mV of differential output for a 2 us overshoot.',
-    'The coupling keeps 60 mV * (1 - exp(-2 us / 10 us)) = 11 mV of it, which then decays with 10 us.',
-    'That is below the 5 mV dead band only once it has decayed for 8 us, so a residue can nudge PG for a few us.',
+    'Coupling residue budget. A start-up or a long overshoot moves the gain-stage outputs by up to 60 mV for 2 us.',
+    'With 1 us the coupling keeps 60 mV * exp(-2) = 8 mV once they return, inside the 9 mV dead band, and it halves every 0.7 us.',
+    'With 10 us a residue of 25 mV outlived the restore release and drove PG the wrong way for 20 us at fast_hot.',
 ]
 
 # kind, name, nets in netlist order, sizes, reason
@@ -19,8 +20,8 @@ DEVICES = [
     ('rhigh', 'RVCM', ['VCM', 'VSS'], 'w=0.5e-6 l=257e-6', '700 kohm, input bias near 0.35 V'),
     ('cap', 'CINP', ['INP', 'GP'], 'w=36.5e-6 l=36.5e-6', '2 pF, large against 60 fF of gate'),
     ('cap', 'CINN', ['INN', 'GN'], 'w=36.5e-6 l=36.5e-6', ''),
-    ('rhigh', 'RGP', ['GP', 'VCM'], 'w=0.5e-6 l=1838e-6', '5 Mohm, 10 us with the coupling'),
-    ('rhigh', 'RGN', ['GN', 'VCM'], 'w=0.5e-6 l=1838e-6', ''),
+    ('rhigh', 'RGP', ['GP', 'VCM'], 'w=0.5e-6 l=184e-6', '500 kohm, 1 us with the coupling'),
+    ('rhigh', 'RGN', ['GN', 'VCM'], 'w=0.5e-6 l=184e-6', ''),
     ('nmos', 'MRESTOREP', ['GP', 'RESTORE', 'VCM', 'VSS'], 'w=1u l=0.5u ng=1', 'holds GP at VCM while RESTORE is high'),
     ('nmos', 'MRESTOREN', ['GN', 'RESTORE', 'VCM', 'VSS'], 'w=1u l=0.5u ng=1', ''),
     ('pmos', 'MPCOPY', ['PCOPY', 'GP', 'CS', 'VIN'], 'w=8u l=0.5u ng=2', 'half of the GP side, weak inversion'),
@@ -29,8 +30,8 @@ DEVICES = [
     ('pmos', 'MNREM', ['NREM', 'GN', 'CS', 'VIN'], 'w=8u l=0.5u ng=2', 'other half, into the pull-up remainder'),
     ('nmos', 'MPCOPYDIODE', ['PCOPY', 'PCOPY', 'VSS', 'VSS'], 'w=2u l=1u ng=1', 'copy of the GP half'),
     ('nmos', 'MNCOPYDIODE', ['NCOPY', 'NCOPY', 'VSS', 'VSS'], 'w=2u l=1u ng=1', 'copy of the GN half'),
-    ('nmos', 'MPSUBTRACT', ['PREM', 'NCOPY', 'VSS', 'VSS'], 'w=2.3u l=1u ng=1', '1.15 of the GN half, sets the dead band'),
-    ('nmos', 'MNSUBTRACT', ['NREM', 'PCOPY', 'VSS', 'VSS'], 'w=2.3u l=1u ng=1', '1.15 of the GP half'),
+    ('nmos', 'MPSUBTRACT', ['PREM', 'NCOPY', 'VSS', 'VSS'], 'w=2.6u l=1u ng=1', '1.3 of the GN half, sets the dead band'),
+    ('nmos', 'MNSUBTRACT', ['NREM', 'PCOPY', 'VSS', 'VSS'], 'w=2.6u l=1u ng=1', '1.3 of the GP half'),
     ('nmos', 'MPREMDIODE', ['PREM', 'PREM', 'VSS', 'VSS'], 'w=1u l=0.5u ng=1', 'pull-down remainder, small for a fast node'),
     ('nmos', 'MNREMDIODE', ['NREM', 'NREM', 'VSS', 'VSS'], 'w=1u l=0.5u ng=1', 'pull-up remainder'),
     ('nmos', 'MPULLDOWN', ['PG', 'PREM', 'VSS', 'VSS'], 'w=30u l=0.5u ng=6', '30 times the remainder; 60 rang in the loop'),
