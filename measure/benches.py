@@ -4,7 +4,7 @@ The edge and start times below must match the parameters of the decks in bench/.
 import os
 import sys
 
-from measure import load_step, loop, probes, startup
+from measure import hysteresis, load_step, loop, probes, startup
 from measure.cli import decimal
 from measure.waveform import MeasureError, dc_value, read_real
 
@@ -23,6 +23,10 @@ TRAIN_SECOND_FALL = 24e-6
 AFTER_STARTUP_RISE = 23e-6
 AFTER_STARTUP_FALL = 36e-6
 SMALL_LOW = 45e-3
+
+# bench/latch.sp: sweep periods, and the window of the second triangle in periods
+LATCH_SWEEPS = {"fast": 2e-6, "slow": 4e-6}
+LATCH_WINDOW = (2.5, 4.5)
 
 
 def step_figures(wave, rise, fall, *dc_arguments):
@@ -75,7 +79,32 @@ def bench_small_step(folder):
                          "--dc-heavy", str(dc_value(dc, "v(vout)", 50e-3)))]
 
 
+def latch_loop(folder, rate):
+    """Up-trip minus down-trip of the second triangle, in volts, at one sweep rate."""
+    time, (feedback, reference, positive, negative) = read_real(
+        os.path.join(folder, f"latch_{rate}.dat"), ["v(fb)", "v(vref)", "v(gs_p)", "v(gs_n)"])
+    start, stop = (edge * LATCH_SWEEPS[rate] for edge in LATCH_WINDOW)
+    inside = (time >= start) & (time <= stop)
+    trips = hysteresis.hysteresis_figures(time[inside], (feedback - reference)[inside], (positive - negative)[inside], 0.0)
+    return 1e-3 * (trips["trip_up_mv"] - trips["trip_down_mv"])
+
+
+def latch_figures(folder):
+    """Hysteresis at the 2 us sweep, the row's figure, and at the 4 us sweep beside it.
+
+    A latched state leaves a loop at both rates; a loop that shrinks with the rate comes from the
+    cross-coupling's own corner.
+    """
+    yield {"hysteresis_mv": 1e3 * abs(latch_loop(folder, "fast")),
+           "hysteresis_slow_mv": 1e3 * abs(latch_loop(folder, "slow"))}
+
+
+def bench_latch(folder):
+    return [latch_figures(folder)]
+
+
 BENCHES = {
+    "latch": bench_latch,
     "load_step": bench_load_step,
     "loop": bench_loop,
     "startup": bench_startup,
