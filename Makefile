@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlist bench test pytest signoff pending clean
+.PHONY: all netlist schematics bench review test pytest signoff pending clean
 
 all: netlist
 
@@ -23,12 +23,21 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
+# leaf schematics typed out from their device tables
+schematics:
+	for cell in bias error_amp gain_stage transconductor baseline_amp; do \
+	  $(PYTHON) xschem/draw.py $$cell || exit 1; done
+
 netlist/pass_array.spice: netlist/make_pass_array.py
 	$(PYTHON) netlist/make_pass_array.py $@
 
 # main bench: the load step at the typical corner
 bench: netlist
 	signoff sim signoff/crossldo.toml load_step --corner tt
+
+# design-review runs, about 10 minutes on 8 cores
+review: netlist
+	bash bench/review.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests

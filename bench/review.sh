@@ -1,0 +1,25 @@
+#!/usr/bin/env bash
+# Design-review runs: each bench at the corners its finding names, figures kept in build/review/.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+mkdir -p build/review
+
+run() {
+  local name=$1; shift
+  echo "== $name: signoff sim signoff/crossldo.toml $*"
+  signoff sim signoff/crossldo.toml "$@" | tee "build/review/$name.txt"
+}
+
+run fast_path fast_path
+run load_step load_step
+run loop loop
+run load_step_small load_step_small
+run load_step_after_startup load_step_after_startup
+run load_train load_train
+run error_amp_step error_amp_step
+run gain_stage_ac gain_stage_ac
+run gain_stage_offset gain_stage_offset --corner slow_cold --samples 10
+run load_step_slow_cold_samples load_step --corner slow_cold --samples 10
+run latch latch
+run quiescent_blocks quiescent_blocks --corner tt
+run pass_gate pass_gate

@@ -1,0 +1,107 @@
+# crossldo
+
+crossldo is a capacitor-less low-dropout regulator hard block for IHP SG13G2. It takes a 1.5 to 2.0 V
+rail (VIN) and delivers 1.2 V at up to 50 mA into 100 pF of on-chip load, with no external capacitor.
+Two paths drive the gate (PG) of a PMOS pass array. The main path is a two-stage class-AB error
+amplifier that sets the DC accuracy and the loop gain. The fast path is a wideband gain stage followed
+by a push-pull transconductor with a dead band: it is silent at rest and dumps current into the gate
+when VOUT jumps. Every device is sg13_hv MOS, rhigh or cap_cmim.
+
+```
+ VIN ──┬──────────────────────────────┬──────────────┐
+       │                              │S             │
+ IBIAS─┤ bias ── bias lines ──►all    pass_array ────┼── VOUT ──► load (0-50 mA, 100 pF)
+ EN ───┤ (enable, restore, PG clamp)  │G=PG          │
+       │                              │              │
+ VREF ─┼─(2 pF)─► error_amp ─────────►PG         divider
+       │   │         ▲FB              ▲              │ (rhigh 30 kohm, cap_cmim)
+       │   └──► gain_stage ─► AC coupling ─► transconductor
+       │             ▲FB                             │
+       └─────────────┴────────────────────── FB ◄────┘
+```
+
+## Results
+
+Figures from `signoff run signoff/crossldo.toml` on the schematic netlists with estimated wire loads
+(run of 2026-12-24 on commit 0caf92a, the last change to the circuits). Each row is judged at the five
+corners of the specification (tt 1.8 V 27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and 125 C) unless
+the row names fewer. The verdict of that run is SIGNOFF OPEN: every unmet row stands in
+`signoff/pending` with its reason.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_typical (VOUT error, settled) | at most 24 mV | 4.6 mV | tt | met |
+| function | at most 24 mV | 6.3 mV | fast_hot | met |
+| undershoot, 0 to 50 mA in 1 us | at most 200 mV | 335 mV | slow_hot | unmet (176 mV at fast_cold) |
+| overshoot, 50 to 0 mA | at most 220 mV | 263 mV | slow_hot | unmet (133 mV at fast_cold) |
+| recovery to 1% | at most 3 us | 7.4 us | slow_hot | unmet |
+| phase margin at 0, 1, 50 mA | at least 45 deg | 62.4 deg | fast_cold, 0 mA | met |
+| loop gain at 0, 1, 50 mA | at least 50 dB | 53.0 dB | slow_hot, 50 mA | met |
+| load regulation, 0 to 50 mA | at most 12 mV | 0.4 mV | slow_cold | met |
+| quiescent current | at most 150 uA | 88.5 uA | tt | met |
+| PSRR at 10 kHz, 50 mA | at least 40 dB | 23.2 dB | slow_hot | unmet |
+| start-up from EN | at most 20 us | 13.1 us | slow_cold | met |
+| start-up from a VIN ramp | at most 20 us | 19.2 us | fast_cold | met |
+| gain-stage hysteresis, 10 samples | at most 1 mV | 23.3 mV | tt | unmet |
+| model agreement | at most 15 % | | | not built |
+| stretch: undershoot against the class-A baseline | at most 0.6 | 0.32 | slow_cold | met |
+| stretch: PSRR at 100 kHz | at least 25 dB | 4.6 dB | slow_hot | unmet |
+| stretch: untrimmed output error, 20 samples | reported | 120 mV (mean + 3 sigma) | tt | reported |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help` is its
+manual). It judges what the project builds and builds nothing itself. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints. `signoff/crossldo.limits.toml` is an exact copy of the locked
+limits and is never edited here.
+
+## Getting started
+
+Two commands, from the top of a clone:
+
+```
+make bench     # netlists the schematics and runs the load step at tt
+make test      # netlists, runs the measurement tests, prints signoff/pending and runs the whole sign-off
+```
+
+`make review` runs the design-review benches (about 15 minutes on 8 cores) and keeps their output in
+`build/review/`. `make schematics` types the leaf schematics out again from their device tables.
+
+| Tool | Version used | Where |
+|---|---|---|
+| ngspice | 45 | on PATH |
+| xschem | 3.4.7 | on PATH |
+| signoff | 1.6c | on PATH |
+| IHP SG13G2 PDK | 0.3.0 | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
+| Python | 3.11 with numpy and pytest | `python3` |
+
+## Design records
+
+| Record | Value | Run |
+|---|---|---|
+| pass array | 16 units of sg13_hv_pmos, W 320 um (32 fingers), L 0.45 um; 5120 um in all | `netlist/pass_array.spice` |
+| pass current at 0.25 V across, PG at 0.15 V | PASS_SH mA at slow_hot | `make review`, bench pass_gate |
+| pass gate capacitance at that point | GATE_SH pF | `make review`, bench pass_gate |
+| gain stage gain and bandwidth, loaded | GS_TT | `make review`, bench gain_stage_ac |
+| fast path, 10 mV step at FB into the real gate | FP_TT | `make review`, bench fast_path |
+| pass current 1.2 mA after the load edge starts | 32 to 39 ns | `make review`, bench load_step |
+| loop crossover at 50 mA | XO_50 | `make review`, bench loop |
+| quiescent current by block at tt | IQ_BLOCKS | `make review`, bench quiescent_blocks |
+| load step run time at tt, one ngspice thread | 18 s (budget 1 minute) | `signoff sim signoff/crossldo.toml load_step --corner tt`, wall time |
+
+## Folders
+
+| Folder | Content |
+|---|---|
+| xschem/ | leaf schematics, their device tables (cells/) and the script that types them out (draw.py) |
+| netlist/ | hand-written SPICE above the leaves, estimated wire loads, the pass array and its generator |
+| bench/ | ngspice decks, one a bench, and the review script |
+| measure/ | waveform measurements in Python and the post scripts of the benches |
+| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| tests/ | pytest tests of the measurements |
+| doc/ | design review, design failures, datasheet |
+
+The divider and the pass unit are hand-drawn schematics. The other leaf schematics are typed out by
+`xschem/draw.py` from the device tables in `xschem/cells/`, which carry each device's size and the
+reason for it; edit the table, then run `make schematics`.
