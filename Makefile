@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlist schematics bench review test pytest signoff pending clean
+.PHONY: all netlist schematics bench bench-time review test pytest signoff pending clean
 
 all: netlist
 
@@ -51,7 +51,13 @@ signoff: netlist
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: netlist pytest pending signoff
+# run time of the main bench at tt, against its 1 minute budget
+bench-time: netlist
+	@start=$$(date +%s); \
+	signoff sim signoff/crossldo.toml load_step --corner tt > build/load_step_tt.log 2>&1; \
+	echo "load_step at tt: $$(( $$(date +%s) - start )) s wall (budget 60 s)"
+
+test: netlist pytest pending signoff bench-time
 
 clean:
 	rm -rf build

@@ -4,10 +4,15 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/review
 
+# signoff sim exits non-zero when a row is missed; that is a result here, so the
+# status is written down and the next run goes on
 run() {
   local name=$1; shift
   echo "== $name: signoff sim signoff/crossldo.toml $*"
-  signoff sim signoff/crossldo.toml "$@" | tee "build/review/$name.txt"
+  local status=0
+  signoff sim signoff/crossldo.toml "$@" > "build/review/$name.txt" 2>&1 || status=$?
+  cat "build/review/$name.txt"
+  echo "exit status $status" | tee -a "build/review/$name.txt"
 }
 
 run fast_path fast_path
