@@ -26,5 +26,8 @@ run gain_stage_ac gain_stage_ac
 run gain_stage_offset gain_stage_offset --corner slow_cold --samples 10
 run load_step_slow_cold_samples load_step --corner slow_cold --samples 10
 run latch latch
+for corner in slow_cold slow_hot fast_cold fast_hot; do
+  run latch_$corner latch --corner $corner --samples 10
+done
 run quiescent_blocks quiescent_blocks --corner tt
 run pass_gate pass_gate

@@ -20,8 +20,8 @@ EVENT = 1e-6
 # review variants: bench/load_train.sp, bench/load_step_after_startup.sp, bench/load_step_small.sp
 TRAIN_SECOND_RISE = 12e-6
 TRAIN_SECOND_FALL = 24e-6
-AFTER_STARTUP_RISE = 23e-6
-AFTER_STARTUP_FALL = 36e-6
+AFTER_STARTUP_RISE = 16e-6
+AFTER_STARTUP_FALL = 28e-6
 SMALL_LOW = 45e-3
 
 # bench/latch.sp: sweep periods, and the window of the second triangle in periods
