@@ -1,0 +1,197 @@
+crossldo datasheet
+==================
+
+crossldo is a capacitor-less low-dropout regulator for IHP SG13G2. It regulates a 1.5 to 2.0 V rail
+down to 1.2 V and supplies 0 to 50 mA into up to 100 pF of on-chip load. A class-AB error amplifier
+sets the DC accuracy, and a feed-forward path (a wideband gain stage and a push-pull transconductor
+with a dead band) drives the pass gate on fast load steps. The block needs a 0.4 V reference and a
+2 uA bias current, and has a static enable.
+
+This edition describes the first transistor cut. Every figure comes from the schematic netlists with
+estimated wire loads, and no part is drawn yet. Figures marked unmet miss the specification and are
+listed in ``signoff/pending``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Notes
+   * - VIN
+     - supply
+     - 1.5 to 2.0 V
+     - characterised behind 0.1 ohm
+   * - VSS
+     - ground
+     - 0 V
+     - substrate and ground
+   * - VOUT
+     - output
+     - 1.2 V, 0 to 50 mA
+     - up to 100 pF, no external capacitor
+   * - VREF
+     - input
+     - 0.4 V
+     - 2 pF to VSS inside; characterised behind 10 kohm
+   * - IBIAS
+     - input
+     - 2 uA into the pin
+     - characterised from a Norton source of 20 Mohm and 0.5 pF
+   * - EN
+     - input
+     - 0 V (off) or VIN (on), static
+     - buffered on VIN; PG is clamped to VIN while EN is low
+
+Characteristics
+---------------
+
+Corners: tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.5 V, -40 and 125 C, worst-case passives),
+fast_cold and fast_hot (ff, 2.0 V, -40 and 125 C, best-case passives). Load steps are 0 to 50 mA and
+back with 1 us edges into 100 pF. Source: ``signoff run signoff/crossldo.toml`` (schematic) for the
+rows of the specification, ``make review`` for the rest; both on commit 8b40d80.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - Range over corners
+     - Specification
+     - Status
+   * - VOUT, settled at 0 and 50 mA
+     - 1.2046 V (4.6 mV high)
+     - 3.5 to 6.3 mV high
+     - within 24 mV
+     - met
+   * - Undershoot, 0 to 50 mA
+     - 245 mV
+     - 176 to 335 mV
+     - at most 200 mV
+     - unmet
+   * - Overshoot, 50 to 0 mA
+     - 176 mV
+     - 133 to 263 mV
+     - at most 220 mV
+     - unmet at slow_hot and fast_hot
+   * - Recovery to 1%
+     - 6.2 us
+     - 4.6 to 7.4 us
+     - at most 3 us
+     - unmet
+   * - Phase margin, 0 / 1 / 50 mA
+     - 64 / 75 / 76 deg
+     - 62 to 83 deg
+     - at least 45 deg
+     - met
+   * - Loop gain, 0 / 1 / 50 mA
+     - 94 / 106 / 92 dB
+     - 53 to 108 dB
+     - at least 50 dB
+     - met
+   * - Loop crossover at 50 mA
+     - 216 kHz
+     - 76 to 297 kHz
+     -
+     -
+   * - Load regulation, 0 to 50 mA
+     -
+     - 0.4 mV at slow_cold, 1.5 V
+     - at most 12 mV
+     - met
+   * - Quiescent current, no load
+     - 88.5 uA
+     -
+     - at most 150 uA at tt
+     - met
+   * - PSRR at 10 kHz, 50 mA, 1.8 V
+     - 26.2 dB
+     - 23.2 to 28.9 dB
+     - at least 40 dB
+     - unmet
+   * - PSRR at 100 kHz, 50 mA, 1.8 V
+     - 7.2 dB
+     - 4.6 to 9.5 dB
+     - 25 dB (stretch)
+     - unmet
+   * - Start-up from EN
+     - 10.2 us
+     - 7.8 to 13.1 us
+     - at most 20 us
+     - met
+   * - Start-up from a VIN ramp of 10 us
+     - 10.8 us
+     - 10.8 to 19.2 us
+     - at most 20 us
+     - met
+   * - Undershoot over that of the class-A baseline
+     - 0.30
+     - 0.24 to 0.32
+     - below 0.6 (stretch)
+     - met
+   * - Untrimmed output error, 20 mismatch samples, mean + 3 sigma
+     - 120 mV (mean 28 mV)
+     -
+     - reported
+     -
+
+Quiescent current by block at tt, from bench quiescent_blocks: error amplifier 14.0 uA, gain stage
+29.5 uA, transconductor 4.5 uA, bias 0.3 uA, pass device and divider 38.5 uA, and 2 uA through IBIAS.
+
+Pass device
+-----------
+
+The pass device is 16 units of sg13_hv_pmos with L = 0.45 um and W = 320 um in 32 fingers, 5120 um
+in all. With 0.25 V across it and PG at 0.15 V it carries 52.8 mA at slow_hot and 57.3 mA at
+slow_cold, and its gate presents 10.0 to 11.5 pF (bench pass_gate).
+
+Area
+----
+
+No cell is drawn yet. The device area, summed from the netlists by ``doc/area.py`` (gate W x L,
+MIM plate and rhigh body), is a lower bound for the drawn area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - MOS gate (um2)
+     - cap_cmim (um2)
+     - rhigh (um2)
+   * - error_amp
+     - 1273
+     - 12240
+     - 84
+   * - gain_stage
+     - 153
+     - 648
+     - 735
+   * - transconductor
+     - 85
+     - 2664
+     - 312
+   * - bias
+     - 81
+     - 3600
+     - 340
+   * - divider
+     - 0
+     - 1600
+     - 21
+   * - pass array (16 units)
+     - 2304
+     - 0
+     - 0
+
+Curves
+------
+
+.. image:: load_step_tt.png
+
+.. image:: loop_tt.png
+
+Both plots are written by ``doc/plots.py`` from the run folders of ``signoff run
+signoff/crossldo.toml`` at tt.

@@ -23,7 +23,7 @@ when VOUT jumps. Every device is sg13_hv MOS, rhigh or cap_cmim.
 ## Results
 
 Figures from `signoff run signoff/crossldo.toml` on the schematic netlists with estimated wire loads
-(run of 2026-12-24 on commit 0caf92a, the last change to the circuits). Each row is judged at the five
+(run of 2026-12-24 on commit 8b40d80, the last change to the circuits). Each row is judged at the five
 corners of the specification (tt 1.8 V 27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and 125 C) unless
 the row names fewer. The verdict of that run is SIGNOFF OPEN: every unmet row stands in
 `signoff/pending` with its reason.
@@ -81,13 +81,13 @@ make test      # netlists, runs the measurement tests, prints signoff/pending an
 | Record | Value | Run |
 |---|---|---|
 | pass array | 16 units of sg13_hv_pmos, W 320 um (32 fingers), L 0.45 um; 5120 um in all | `netlist/pass_array.spice` |
-| pass current at 0.25 V across, PG at 0.15 V | PASS_SH mA at slow_hot | `make review`, bench pass_gate |
-| pass gate capacitance at that point | GATE_SH pF | `make review`, bench pass_gate |
-| gain stage gain and bandwidth, loaded | GS_TT | `make review`, bench gain_stage_ac |
-| fast path, 10 mV step at FB into the real gate | FP_TT | `make review`, bench fast_path |
-| pass current 1.2 mA after the load edge starts | 32 to 39 ns | `make review`, bench load_step |
-| loop crossover at 50 mA | XO_50 | `make review`, bench loop |
-| quiescent current by block at tt | IQ_BLOCKS | `make review`, bench quiescent_blocks |
+| pass current at 0.25 V across, PG at 0.15 V | 52.8 mA at slow_hot, 57.3 mA at slow_cold | `make review`, bench pass_gate |
+| pass gate capacitance at that point | 10.0 pF at slow_hot, 10.9 pF at tt | `make review`, bench pass_gate |
+| gain stage gain and bandwidth, loaded | 5.29 at 37.5 MHz at tt; 4.74 to 5.54 at 29 to 47 MHz over the corners | `make review`, bench gain_stage_ac |
+| fast path, 10 mV step at FB into the real gate | 150 uA never reached; peak 13 uA at tt (7.6 to 17.8 uA over the corners) | `make review`, bench fast_path |
+| pass current 1.2 mA after the load edge starts | 35.4 ns at tt, 32 to 39 ns over the corners (budget 24 ns) | `make review`, bench load_step |
+| loop crossover at 50 mA | 216 kHz at tt, 76 to 297 kHz over the corners | `make review`, bench loop |
+| quiescent current by block at tt | error amplifier 14.0 uA, gain stage 29.5 uA, transconductor 4.5 uA, bias 0.3 uA, pass device and divider 38.5 uA, IBIAS 2 uA | `make review`, bench quiescent_blocks |
 | load step run time at tt, one ngspice thread | 18 s (budget 1 minute) | `signoff sim signoff/crossldo.toml load_step --corner tt`, wall time |
 
 ## Folders
