@@ -23,3 +23,81 @@ Swapped edge times were accepted
    In the load-step timing check, ``not`` bound only to the first comparison, so edges given in the
    wrong order or outside the record passed. The swapped-edge test caught it, and the whole condition
    is now evaluated before it is negated.
+
+The block bench for the latch fed IB the wrong way
+   The first latch deck pushed its 2 uA into the IB pins, which must sink current out of the cells,
+   so the gain stage had no tail and its output did not move. The sources now draw the current out of
+   the pins, as in the other block benches.
+
+The step after start-up took its DC values with EN low
+   The DC sweep ran at time zero, where the EN source is still low, so the band for the recovery was
+   centred on -33 V. The deck now runs the DC sweep with EN high and the transient from EN low.
+
+The review script stopped at the first missed row
+   ``signoff sim`` exits non-zero when a row is missed, and the script ran under ``set -e``. It now
+   writes each run's exit status beside its figures and goes on.
+
+Whole regulator
+---------------
+
+The operating point did not converge
+   With the fast path in place, ngspice's DC solution failed and its transient fallback left VOUT at
+   VIN. A ``.nodeset`` of VOUT, FB and PG near regulation in each regulator bench lets Newton converge
+   in a few iterations.
+
+Error amplifier
+---------------
+
+Low loop gain at slow_hot and 50 mA
+   The pass stage gives a gain of only 1.3 there and the pull-down lost its output resistance with PG
+   at 0.22 V, leaving 36 to 46 dB. Cross-coupled first-stage loads at a ratio of 0.75, a 0.7 uA output
+   stage and a 16 um long pull-down brought it to 53 dB.
+
+The adaptive switch hung start-up at slow_cold
+   The switch for large undershoots joined both output gates to the pull-up mirror node, one PMOS
+   threshold below VIN. At 1.5 V that node sits near 0.6 V, so it held the pull-down gate below the
+   NMOS threshold and PG stayed at VIN with VOUT near 0. The switch now lifts both gates toward VIN
+   through 1 uA sources, small enough that the current fed back into the comparator's node cannot hold
+   it tripped.
+
+Both output devices on after a large signal
+   The pull-down gate stayed high for several microseconds behind 1 Mohm. Both gates are now joined at
+   once, and the gate resistors are about 200 and 300 kohm, at a cost of 5 deg of margin at 0 mA.
+
+Baseline amplifier with a high-impedance first stage was unstable
+   A mirror-loaded first stage put a second integrator inside the PG to VOUT Miller loop (-29 deg at
+   0 mA). Diode loads on the first stage leave PG as the only slow node.
+
+Fast path
+---------
+
+A regenerative adaptive tail latched the operating point
+   The first transconductor boosted its tail from the output mirrors with a gain of 40. The DC
+   solution latched with the pull-down on and VOUT at VIN, and the load step swung VOUT by 1 V. The
+   tail boost now comes from remainder currents that are zero inside the dead band, with a loop gain
+   of 0.5.
+
+Too much gain in the fast path rang in the loop
+   Outputs of 60 times with a tail-boost gain of 0.9 gave a 15 MHz limit cycle during the load edge
+   (VOUT between 0.75 and 1.25 V). Outputs of 30 times with a boost of 0.5 settle.
+
+A narrow dead band cut the margin at fast_cold
+   With 1.15 times the other half subtracted, the remainder diodes idled on at fast_cold and the
+   margin at 0 mA fell to 18 deg. The subtraction is now 1.3 times (62 deg there).
+
+Coupling residue held PG the wrong way after start-up
+   With a 10 us coupling and the restore released 2 us after EN, the gain stage was still moving at
+   release. A 25 mV residue then drove PG the wrong way for 20 us (start-up 27 us at fast_hot, and
+   fast_cold never settled). The coupling is now 1 us and the restore lasts about 8 us.
+
+Schematics and netlists
+-----------------------
+
+NMOS drain and source swapped in the first placement table
+   The NMOS pin offsets used to place the first schematics were mirrored against
+   ``sg13_hv_nmos.sym``, whose drain is at (20,-30). xschem still exited 0, and the swap was found by
+   reading the netlist. ``xschem/draw.py`` now has the symbol's own offsets.
+
+Build output in the first commits
+   The first commits carried files from build/, a waveform among them. They were removed from the
+   history and build/ is ignored.
