@@ -64,6 +64,31 @@ Both output devices on after a large signal
    The pull-down gate stayed high for several microseconds behind 1 Mohm. Both gates are now joined at
    once, and the gate resistors are about 200 and 300 kohm, at a cost of 5 deg of margin at 0 mA.
 
+The main path slewed PG too slowly for the load edge
+   With 0.7 uA output devices, PG fell at about 0.6 V/us during the 1 us edge, so VOUT sat 130 mV
+   low through it and recovery took 4.6 to 7.4 us. Two class-B boosts were added, each mirroring a
+   remainder (one first-stage diode current less three times the other), which stay off at rest and
+   give about 40 uA on large errors.
+
+Strong boosts took turns
+   At 30 times their remainders, the two boosts drove PG alternately after the edges and during
+   start-up, and start-up from a VIN ramp at tt grew to 21 us. Half the strength settles (19.6 us).
+   With both join switches present as well, they took turns at about 1.5 MHz at slow_cold, so the
+   switch that lifted the gates on undershoots was removed and the one for overshoots kept.
+
+The supply injection slowed the pull-up mirror
+   The first supply injection put its capacitor on the pull-up mirror's own diode, which then took
+   4 us to recover after an undershoot. The capacitor now sits on a diode of its own, mirrored in.
+
+The injection returned its DC at PG
+   Taking the injected DC back out of PG with an NMOS cut the loop gain at slow_hot and 50 mA (PG at
+   0.22 V) to 43 dB. The DC is now returned at the pull-up mirror's diode, where the return device has
+   0.6 V across it (53 dB).
+
+Mismatched injection mirrors set VOUT off
+   Injection mirrors built from units of different widths left 150 nA at PG and VOUT settled 12 mV
+   high. Every mirror pair now uses the same unit.
+
 Baseline amplifier with a high-impedance first stage was unstable
    A mirror-loaded first stage put a second integrator inside the PG to VOUT Miller loop (-29 deg at
    0 mA). Diode loads on the first stage leave PG as the only slow node.
