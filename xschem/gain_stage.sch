@@ -18,6 +18,11 @@ T {Each cross-coupled device and its diode share gate and drain voltage at DC, s
 T {sigma(dVt) = 7 mV * sqrt(1/10 + 1/7.5) = 3.4 mV. With gm/Id 13 (tt) to 15 (cold), sigma(r)/r = 4.4 to 5.1 %.} -400 70 0 0 0.2 0.2 {}
 T {Two independent ratios give sigma(r1 r2) = 6.2 to 7.2 %, so 3 sigma gives 0.5625 * 1.22 = 0.68, below 0.72.} -400 95 0 0 0.2 0.2 {}
 T {At DC every load is a diode (gain about 1), so offsets move the rest point by about 1 mV per mV only.} -400 120 0 0 0.2 0.2 {}
+T {Each gate returns to its own drain through an NMOS and a PMOS pseudo-resistor in parallel (about 1 Gohm).} -400 145 0 0 0.2 0.2 {}
+T {With 1 pF the corner sits near 100 Hz, so a 2 us sweep sees the full positive feedback and leaves no loop.} -400 170 0 0 0.2 0.2 {}
+T {Each pseudo-resistor has its gate set by a replica diode at 15 nA whose source is the same drain.} -400 195 0 0 0.2 0.2 {}
+T {An NMOS alone conducts far more with its gate node below the drain than above, so a swing pumps the gate up.} -400 220 0 0 0.2 0.2 {}
+T {That raised the ratio during the latch sweep until the stage latched. The PMOS in parallel pumps the other way.} -400 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l2 lab=IB}
@@ -63,28 +68,139 @@ C {devices/lab_pin.sym} 2520 -130 0 1 {name=l29 lab=OUTN}
 C {devices/lab_pin.sym} 2480 -100 0 0 {name=l30 lab=XN}
 C {devices/lab_pin.sym} 2520 -70 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2520 -100 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 70 0 0 {name=l33 lab=OUTN}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l34 lab=XP}
-T {cross coupling, 0.5 pF against 20 fF of gate} 460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {cross coupling, 1 pF against 30 fF of gate} 460 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 70 0 0 {name=l35 lab=OUTP}
 C {devices/lab_pin.sym} 1100 130 0 0 {name=l36 lab=XN}
-C {sg13g2_pr/rhigh.sym} 1800 100 0 0 {name=R1 w=0.5e-6 l=735e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 70 0 0 {name=l37 lab=XP}
-C {devices/lab_pin.sym} 1800 130 0 0 {name=l38 lab=OUTP}
-T {2 Mohm to own drain, corner 160 kHz} 1860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2500 100 0 0 {name=R2 w=0.5e-6 l=735e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2500 70 0 0 {name=l39 lab=XN}
-C {devices/lab_pin.sym} 2500 130 0 0 {name=l40 lab=OUTN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l41 lab=OUTP}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l42 lab=IB}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l43 lab=VIN}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l44 lab=VIN}
-T {swing clamp, 1 uA keeps each side on} 460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 330 0 1 {name=l45 lab=OUTN}
-C {devices/lab_pin.sym} 1080 300 0 0 {name=l46 lab=IB}
-C {devices/lab_pin.sym} 1120 270 0 1 {name=l47 lab=VIN}
-C {devices/lab_pin.sym} 1120 300 0 1 {name=l48 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=l37 lab=OUTP}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l38 lab=IB}
+C {devices/lab_pin.sym} 1820 70 0 1 {name=l39 lab=VIN}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l40 lab=VIN}
+T {swing clamp, 1 uA keeps each side on} 1860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 100 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 130 0 1 {name=l41 lab=OUTN}
+C {devices/lab_pin.sym} 2480 100 0 0 {name=l42 lab=IB}
+C {devices/lab_pin.sym} 2520 70 0 1 {name=l43 lab=VIN}
+C {devices/lab_pin.sym} 2520 100 0 1 {name=l44 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MSINKSOURCE w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l45 lab=SINK}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l46 lab=IB}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l47 lab=VIN}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l48 lab=VIN}
+T {about 15 nA} 460 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 300 0 0 {name=MSINKREFERENCE w=0.3u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 270 0 1 {name=l49 lab=SINK}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l50 lab=SINK}
+C {devices/lab_pin.sym} 1120 330 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1120 300 0 1 {name=l52 lab=VSS}
+T {gate line of the PMOS replica sinks} 1160 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 300 0 0 {name=MSOURCEP w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 330 0 1 {name=l53 lab=GNP}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l54 lab=IB}
+C {devices/lab_pin.sym} 1820 270 0 1 {name=l55 lab=VIN}
+C {devices/lab_pin.sym} 1820 300 0 1 {name=l56 lab=VIN}
+T {15 nA into the NMOS replica} 1860 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=MREPLICANP w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 270 0 1 {name=l57 lab=GNP}
+C {devices/lab_pin.sym} 2480 300 0 0 {name=l58 lab=GNP}
+C {devices/lab_pin.sym} 2520 330 0 1 {name=l59 lab=OUTP}
+C {devices/lab_pin.sym} 2520 300 0 1 {name=l60 lab=VSS}
+T {source on the drain it replicates} 2560 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=MRNP1 w=0.3u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 470 0 1 {name=l61 lab=XP}
+C {devices/lab_pin.sym} 380 500 0 0 {name=l62 lab=GNP}
+C {devices/lab_pin.sym} 420 530 0 1 {name=l63 lab=RNP1}
+C {devices/lab_pin.sym} 420 500 0 1 {name=l64 lab=VSS}
+T {NMOS pseudo-resistor, 30 um in three} 460 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MRNP2 w=0.3u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 470 0 1 {name=l65 lab=RNP1}
+C {devices/lab_pin.sym} 1080 500 0 0 {name=l66 lab=GNP}
+C {devices/lab_pin.sym} 1120 530 0 1 {name=l67 lab=RNP2}
+C {devices/lab_pin.sym} 1120 500 0 1 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 500 0 0 {name=MRNP3 w=0.3u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 470 0 1 {name=l69 lab=RNP2}
+C {devices/lab_pin.sym} 1780 500 0 0 {name=l70 lab=GNP}
+C {devices/lab_pin.sym} 1820 530 0 1 {name=l71 lab=OUTP}
+C {devices/lab_pin.sym} 1820 500 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 500 0 0 {name=MSINKP w=0.3u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 470 0 1 {name=l73 lab=GPP}
+C {devices/lab_pin.sym} 2480 500 0 0 {name=l74 lab=SINK}
+C {devices/lab_pin.sym} 2520 530 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 2520 500 0 1 {name=l76 lab=VSS}
+T {15 nA out of the PMOS replica} 2560 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 700 0 0 {name=MREPLICAPP w=40u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 730 0 1 {name=l77 lab=GPP}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l78 lab=GPP}
+C {devices/lab_pin.sym} 420 670 0 1 {name=l79 lab=OUTP}
+C {devices/lab_pin.sym} 420 700 0 1 {name=l80 lab=OUTP}
+T {well and source on the drain} 460 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 700 0 0 {name=MRPP1 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 730 0 1 {name=l81 lab=XP}
+C {devices/lab_pin.sym} 1080 700 0 0 {name=l82 lab=GPP}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l83 lab=RPP1}
+C {devices/lab_pin.sym} 1120 700 0 1 {name=l84 lab=OUTP}
+T {PMOS pseudo-resistor, well on the drain} 1160 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 700 0 0 {name=MRPP2 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 730 0 1 {name=l85 lab=RPP1}
+C {devices/lab_pin.sym} 1780 700 0 0 {name=l86 lab=GPP}
+C {devices/lab_pin.sym} 1820 670 0 1 {name=l87 lab=RPP2}
+C {devices/lab_pin.sym} 1820 700 0 1 {name=l88 lab=OUTP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 700 0 0 {name=MRPP3 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 730 0 1 {name=l89 lab=RPP2}
+C {devices/lab_pin.sym} 2480 700 0 0 {name=l90 lab=GPP}
+C {devices/lab_pin.sym} 2520 670 0 1 {name=l91 lab=OUTP}
+C {devices/lab_pin.sym} 2520 700 0 1 {name=l92 lab=OUTP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MSOURCEN w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l93 lab=GNN}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l94 lab=IB}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l95 lab=VIN}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l96 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 900 0 0 {name=MREPLICANN w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 870 0 1 {name=l97 lab=GNN}
+C {devices/lab_pin.sym} 1080 900 0 0 {name=l98 lab=GNN}
+C {devices/lab_pin.sym} 1120 930 0 1 {name=l99 lab=OUTN}
+C {devices/lab_pin.sym} 1120 900 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=MRNN1 w=0.3u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 870 0 1 {name=l101 lab=XN}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l102 lab=GNN}
+C {devices/lab_pin.sym} 1820 930 0 1 {name=l103 lab=RNN1}
+C {devices/lab_pin.sym} 1820 900 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 900 0 0 {name=MRNN2 w=0.3u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 870 0 1 {name=l105 lab=RNN1}
+C {devices/lab_pin.sym} 2480 900 0 0 {name=l106 lab=GNN}
+C {devices/lab_pin.sym} 2520 930 0 1 {name=l107 lab=RNN2}
+C {devices/lab_pin.sym} 2520 900 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=MRNN3 w=0.3u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1070 0 1 {name=l109 lab=RNN2}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l110 lab=GNN}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=l111 lab=OUTN}
+C {devices/lab_pin.sym} 420 1100 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1100 0 0 {name=MSINKN w=0.3u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1070 0 1 {name=l113 lab=GPN}
+C {devices/lab_pin.sym} 1080 1100 0 0 {name=l114 lab=SINK}
+C {devices/lab_pin.sym} 1120 1130 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 1120 1100 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1100 0 0 {name=MREPLICAPN w=40u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1130 0 1 {name=l117 lab=GPN}
+C {devices/lab_pin.sym} 1780 1100 0 0 {name=l118 lab=GPN}
+C {devices/lab_pin.sym} 1820 1070 0 1 {name=l119 lab=OUTN}
+C {devices/lab_pin.sym} 1820 1100 0 1 {name=l120 lab=OUTN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 1100 0 0 {name=MRPN1 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1130 0 1 {name=l121 lab=XN}
+C {devices/lab_pin.sym} 2480 1100 0 0 {name=l122 lab=GPN}
+C {devices/lab_pin.sym} 2520 1070 0 1 {name=l123 lab=RPN1}
+C {devices/lab_pin.sym} 2520 1100 0 1 {name=l124 lab=OUTN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1300 0 0 {name=MRPN2 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1330 0 1 {name=l125 lab=RPN1}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=l126 lab=GPN}
+C {devices/lab_pin.sym} 420 1270 0 1 {name=l127 lab=RPN2}
+C {devices/lab_pin.sym} 420 1300 0 1 {name=l128 lab=OUTN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1300 0 0 {name=MRPN3 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1330 0 1 {name=l129 lab=RPN2}
+C {devices/lab_pin.sym} 1080 1300 0 0 {name=l130 lab=GPN}
+C {devices/lab_pin.sym} 1120 1270 0 1 {name=l131 lab=OUTN}
+C {devices/lab_pin.sym} 1120 1300 0 1 {name=l132 lab=OUTN}

@@ -44,18 +44,18 @@ C {sg13g2_pr/rhigh.sym} 2500 -300 0 0 {name=RVCM w=0.5e-6 l=257e-6 model=rhigh b
 C {devices/lab_pin.sym} 2500 -330 0 0 {name=l13 lab=VCM}
 C {devices/lab_pin.sym} 2500 -270 0 0 {name=l14 lab=VSS}
 T {700 kohm, input bias near 0.35 V} 2560 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=CINP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=CINP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l15 lab=INP}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l16 lab=GP}
-T {2 pF, large against 60 fF of gate} 460 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=CINN model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {0.5 pF, light on the gain stage} 460 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=CINN model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -130 0 0 {name=l17 lab=INN}
 C {devices/lab_pin.sym} 1100 -70 0 0 {name=l18 lab=GN}
-C {sg13g2_pr/rhigh.sym} 1800 -100 0 0 {name=RGP w=0.5e-6 l=184e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 -100 0 0 {name=RGP w=0.5e-6 l=735e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 -130 0 0 {name=l19 lab=GP}
 C {devices/lab_pin.sym} 1800 -70 0 0 {name=l20 lab=VCM}
-T {500 kohm, 1 us with the coupling} 1860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2500 -100 0 0 {name=RGN w=0.5e-6 l=184e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {2 Mohm, 1 us with the coupling} 1860 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2500 -100 0 0 {name=RGN w=0.5e-6 l=735e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2500 -130 0 0 {name=l21 lab=GN}
 C {devices/lab_pin.sym} 2500 -70 0 0 {name=l22 lab=VCM}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MRESTOREP w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
