@@ -17,7 +17,7 @@ Rref vref_src vref 1k
 Vfb fb_src 0 dc 0.4 ac 0.5
 Rfb fb_src fb 1k
 
-xgs vin 0 fb vref gs_p gs_n ib_gs gain_stage
+xgs vin 0 fb vref gs_p gs_n ib_gs restore gain_stage
 xtc vin 0 gs_p gs_n pg ib_tc restore ena transconductor
 Cw_p gs_p 0 10f
 Cw_n gs_n 0 10f

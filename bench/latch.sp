@@ -17,7 +17,7 @@ rreference reference vref 1k
 vfeedback feedback 0 pwl(0 0.4 {sweep/2} 0.38 {1.5*sweep} 0.42 {2.5*sweep} 0.38 {3.5*sweep} 0.42 {4.5*sweep} 0.38)
 rfeedback feedback fb 1k
 
-xgs vin 0 fb vref gs_p gs_n ib_gs gain_stage
+xgs vin 0 fb vref gs_p gs_n ib_gs restore gain_stage
 xtc vin 0 gs_p gs_n pg ib_tc restore ena transconductor
 vpg pg 0 {vdd-0.6}
 

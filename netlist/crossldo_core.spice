@@ -8,7 +8,7 @@ xbias VIN VSS IBIAS EN ENA ENA_N RESTORE IB_EA IB_GS IB_TC bias
 xea VIN VSS VREF FB PG VOUT IB_EA ENA error_amp
 
 * fast path
-xgs VIN VSS FB VREF GS_P GS_N IB_GS gain_stage
+xgs VIN VSS FB VREF GS_P GS_N IB_GS RESTORE gain_stage
 xtc VIN VSS GS_P GS_N PG IB_TC RESTORE ENA transconductor
 
 * power stage
