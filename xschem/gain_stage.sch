@@ -25,8 +25,11 @@ T {Each pseudo-resistor has its gate set by a replica diode at 15 nA whose sourc
 T {In series, each half limits the current in the direction where its source is the drain, so a large swing} -400 260 0 0 0.2 0.2 {}
 T {moves only a few pA and leaves no residue. In parallel they conducted exponentially and stored the swing.} -400 285 0 0 0.2 0.2 {}
 T {The gates then hold their charge for seconds, so RESTORE joins each gate to its drain until 8 us after EN.} -400 310 0 0 0.2 0.2 {}
-T {Without the clamp the low side collapsed by 0.4 V on every large error and the fast path cycled} -400 335 0 0 0.2 0.2 {}
-T {at 2 MHz around 0 mA. The followers hold each output within about 0.15 V of its rest level.} -400 360 0 0 0.2 0.2 {}
+T {Both switch halves are weak at slow_cold (gate drive 0.7 V at 1.5 V), so they are 10 um wide.} -400 335 0 0 0.2 0.2 {}
+T {A PMOS switch with its well on VIN leaked more than the pseudo-resistors pass at fast_hot and} -400 360 0 0 0.2 0.2 {}
+T {pulled both gates to 0.98 V, which held both outputs at 0.15 V. Its well now sits on the drain.} -400 385 0 0 0.2 0.2 {}
+T {Without the clamp the low side collapsed by 0.4 V on every large error and the fast path cycled} -400 410 0 0 0.2 0.2 {}
+T {at 2 MHz around 0 mA. The followers hold each output within about 0.15 V of its rest level.} -400 435 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l2 lab=IB}
@@ -248,25 +251,25 @@ C {devices/lab_pin.sym} 420 1670 0 1 {name=l157 lab=RESTORE_N}
 C {devices/lab_pin.sym} 380 1700 0 0 {name=l158 lab=RESTORE}
 C {devices/lab_pin.sym} 420 1730 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 420 1700 0 1 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1700 0 0 {name=MRESTORENP w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1700 0 0 {name=MRESTORENP w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1670 0 1 {name=l161 lab=XP}
 C {devices/lab_pin.sym} 1080 1700 0 0 {name=l162 lab=RESTORE}
 C {devices/lab_pin.sym} 1120 1730 0 1 {name=l163 lab=OUTP}
 C {devices/lab_pin.sym} 1120 1700 0 1 {name=l164 lab=VSS}
 T {holds XP at its drain while RESTORE is high} 1160 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1700 0 0 {name=MRESTOREPP w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1700 0 0 {name=MRESTOREPP w=10u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1730 0 1 {name=l165 lab=XP}
 C {devices/lab_pin.sym} 1780 1700 0 0 {name=l166 lab=RESTORE_N}
 C {devices/lab_pin.sym} 1820 1670 0 1 {name=l167 lab=OUTP}
-C {devices/lab_pin.sym} 1820 1700 0 1 {name=l168 lab=VIN}
-T {PMOS half, the NMOS is weak at slow_cold} 1860 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1700 0 0 {name=MRESTORENN w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1700 0 1 {name=l168 lab=OUTP}
+T {well on the drain: no body effect, no leak from VIN} 1860 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1700 0 0 {name=MRESTORENN w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1670 0 1 {name=l169 lab=XN}
 C {devices/lab_pin.sym} 2480 1700 0 0 {name=l170 lab=RESTORE}
 C {devices/lab_pin.sym} 2520 1730 0 1 {name=l171 lab=OUTN}
 C {devices/lab_pin.sym} 2520 1700 0 1 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1900 0 0 {name=MRESTOREPN w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1900 0 0 {name=MRESTOREPN w=10u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1930 0 1 {name=l173 lab=XN}
 C {devices/lab_pin.sym} 380 1900 0 0 {name=l174 lab=RESTORE_N}
 C {devices/lab_pin.sym} 420 1870 0 1 {name=l175 lab=OUTN}
-C {devices/lab_pin.sym} 420 1900 0 1 {name=l176 lab=VIN}
+C {devices/lab_pin.sym} 420 1900 0 1 {name=l176 lab=OUTN}

@@ -69,49 +69,49 @@ C {devices/lab_pin.sym} 1120 70 0 1 {name=l27 lab=GN}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l28 lab=RESTORE}
 C {devices/lab_pin.sym} 1120 130 0 1 {name=l29 lab=VCM}
 C {devices/lab_pin.sym} 1120 100 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=MPCOPY w=8u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=MPCOPY w=28u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l31 lab=PCOPY}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l32 lab=GP}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l33 lab=CS}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l34 lab=VIN}
-T {half of the GP side, weak inversion} 1860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 100 0 0 {name=MPREM w=8u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half of the GP side, 28 um2 for the dead band} 1860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 100 0 0 {name=MPREM w=28u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 130 0 1 {name=l35 lab=PREM}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l36 lab=GP}
 C {devices/lab_pin.sym} 2520 70 0 1 {name=l37 lab=CS}
 C {devices/lab_pin.sym} 2520 100 0 1 {name=l38 lab=VIN}
 T {other half, into the pull-down remainder} 2560 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MNCOPY w=8u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MNCOPY w=28u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l39 lab=NCOPY}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l40 lab=GN}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l41 lab=CS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l42 lab=VIN}
 T {half of the GN side} 460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=MNREM w=8u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=MNREM w=28u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 330 0 1 {name=l43 lab=NREM}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l44 lab=GN}
 C {devices/lab_pin.sym} 1120 270 0 1 {name=l45 lab=CS}
 C {devices/lab_pin.sym} 1120 300 0 1 {name=l46 lab=VIN}
 T {other half, into the pull-up remainder} 1160 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MPCOPYDIODE w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MPCOPYDIODE w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l47 lab=PCOPY}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l48 lab=PCOPY}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l50 lab=VSS}
-T {copy of the GP half} 1860 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=MNCOPYDIODE w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy of the GP half, long for low gm/Id} 1860 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=MNCOPYDIODE w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 270 0 1 {name=l51 lab=NCOPY}
 C {devices/lab_pin.sym} 2480 300 0 0 {name=l52 lab=NCOPY}
 C {devices/lab_pin.sym} 2520 330 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 2520 300 0 1 {name=l54 lab=VSS}
 T {copy of the GN half} 2560 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=MPSUBTRACT w=2.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=MPSUBTRACT w=2.6u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l55 lab=PREM}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l56 lab=NCOPY}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l58 lab=VSS}
 T {1.3 of the GN half, sets the dead band} 460 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MNSUBTRACT w=2.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MNSUBTRACT w=2.6u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 470 0 1 {name=l59 lab=NREM}
 C {devices/lab_pin.sym} 1080 500 0 0 {name=l60 lab=PCOPY}
 C {devices/lab_pin.sym} 1120 530 0 1 {name=l61 lab=VSS}

@@ -13,6 +13,9 @@ NOTES = [
     'In series, each half limits the current in the direction where its source is the drain, so a large swing',
     'moves only a few pA and leaves no residue. In parallel they conducted exponentially and stored the swing.',
     'The gates then hold their charge for seconds, so RESTORE joins each gate to its drain until 8 us after EN.',
+    'Both switch halves are weak at slow_cold (gate drive 0.7 V at 1.5 V), so they are 10 um wide.',
+    'A PMOS switch with its well on VIN leaked more than the pseudo-resistors pass at fast_hot and',
+    'pulled both gates to 0.98 V, which held both outputs at 0.15 V. Its well now sits on the drain.',
     'Without the clamp the low side collapsed by 0.4 V on every large error and the fast path cycled',
     'at 2 MHz around 0 mA. The followers hold each output within about 0.15 V of its rest level.',
 ]
@@ -60,8 +63,8 @@ DEVICES = [
     ('nmos', 'MRNN3', ['RNN2', 'GNN', 'XN', 'VSS'], 'w=0.3u l=10u ng=1', ''),
     ('pmos', 'MRESTOREINVP', ['RESTORE_N', 'RESTORE', 'VIN', 'VIN'], 'w=1u l=2u ng=1', 'local inverter, long against crowbar current'),
     ('nmos', 'MRESTOREINVN', ['RESTORE_N', 'RESTORE', 'VSS', 'VSS'], 'w=1u l=2u ng=1', ''),
-    ('nmos', 'MRESTORENP', ['XP', 'RESTORE', 'OUTP', 'VSS'], 'w=2u l=0.45u ng=1', 'holds XP at its drain while RESTORE is high'),
-    ('pmos', 'MRESTOREPP', ['XP', 'RESTORE_N', 'OUTP', 'VIN'], 'w=2u l=0.45u ng=1', 'PMOS half, the NMOS is weak at slow_cold'),
-    ('nmos', 'MRESTORENN', ['XN', 'RESTORE', 'OUTN', 'VSS'], 'w=2u l=0.45u ng=1', ''),
-    ('pmos', 'MRESTOREPN', ['XN', 'RESTORE_N', 'OUTN', 'VIN'], 'w=2u l=0.45u ng=1', ''),
+    ('nmos', 'MRESTORENP', ['XP', 'RESTORE', 'OUTP', 'VSS'], 'w=10u l=0.45u ng=2', 'holds XP at its drain while RESTORE is high'),
+    ('pmos', 'MRESTOREPP', ['XP', 'RESTORE_N', 'OUTP', 'OUTP'], 'w=10u l=0.45u ng=2', 'well on the drain: no body effect, no leak from VIN'),
+    ('nmos', 'MRESTORENN', ['XN', 'RESTORE', 'OUTN', 'VSS'], 'w=10u l=0.45u ng=2', ''),
+    ('pmos', 'MRESTOREPN', ['XN', 'RESTORE_N', 'OUTN', 'OUTN'], 'w=10u l=0.45u ng=2', ''),
 ]
