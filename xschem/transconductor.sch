@@ -18,10 +18,17 @@ T {Each half of the pair feeds its own remainder node, from which 1.3 times the 
 T {At balance both remainders are negative, so the outputs and the tail boost are off and the Gm at rest is near zero.} -400 85 0 0 0.2 0.2 {}
 T {A remainder appears only where one side carries 1.3 times the other, about 9 mV at the input or 1.6 mV at FB.} -400 110 0 0 0.2 0.2 {}
 T {With 1.15 the dead band closed at fast_cold, where the remainders idled on and the margin at 0 mA fell to 18 deg.} -400 135 0 0 0.2 0.2 {}
-T {The tail boost has a loop gain of 0.5, which doubles the tail on a large error and cannot hold it once the error is gone.} -400 160 0 0 0.2 0.2 {}
-T {Coupling residue budget. A start-up or a long overshoot moves the gain-stage outputs by up to 60 mV for 2 us.} -400 185 0 0 0.2 0.2 {}
-T {With 1 us the coupling keeps 60 mV * exp(-2) = 8 mV once they return, inside the 9 mV dead band, and it halves every 0.7 us.} -400 210 0 0 0.2 0.2 {}
-T {With 10 us a residue of 25 mV outlived the restore release and drove PG the wrong way for 20 us at fast_hot.} -400 235 0 0 0.2 0.2 {}
+T {Dead band against mismatch, from the PDK matching data (delvto 4.5 mV um PMOS, 7 mV um NMOS, each device).} -400 160 0 0 0.2 0.2 {}
+T {A remainder conducts at balance once its own half carries 1.3 times the copy of the other, ln 1.3 = 26 %.} -400 185 0 0 0.2 0.2 {}
+T {Four devices set that: the own half, the other half, its copy diode and the subtract device.} -400 210 0 0 0.2 0.2 {}
+T {At fast_cold (gm/Id 27 in the halves, 12 in the mirrors): halves 16 um2, 1.1 mV, 3.1 % each,} -400 235 0 0 0.2 0.2 {}
+T {copy diode 8 um2, 2.5 mV, 3.0 %, subtract 10.4 um2, 2.2 mV, 2.7 %. Together 5.9 %, so 4 sigma is 24 %.} -400 260 0 0 0.2 0.2 {}
+T {At tt the sum is 5.0 %. The first sizes (4 um2 halves, 2 um2 mirrors at gm/Id 19) gave 14 %, 1.8 sigma.} -400 285 0 0 0.2 0.2 {}
+T {Longer mirrors (L = 8 um) matched better but slowed the remainders, and the undershoot at tt rose by 55 mV.} -400 310 0 0 0.2 0.2 {}
+T {The tail boost has a loop gain of 0.5, which doubles the tail on a large error and cannot hold it once the error is gone.} -400 335 0 0 0.2 0.2 {}
+T {Coupling residue budget. A start-up or a long overshoot moves the gain-stage outputs by up to 60 mV for 2 us.} -400 360 0 0 0.2 0.2 {}
+T {With 1 us the coupling keeps 60 mV * exp(-2) = 8 mV once they return, inside the 9 mV dead band, and it halves every 0.7 us.} -400 385 0 0 0.2 0.2 {}
+T {With 10 us a residue of 25 mV outlived the restore release and drove PG the wrong way for 20 us at fast_hot.} -400 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MBIAS w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l2 lab=IB}
@@ -69,49 +76,49 @@ C {devices/lab_pin.sym} 1120 70 0 1 {name=l27 lab=GN}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l28 lab=RESTORE}
 C {devices/lab_pin.sym} 1120 130 0 1 {name=l29 lab=VCM}
 C {devices/lab_pin.sym} 1120 100 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=MPCOPY w=28u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 100 0 0 {name=MPCOPY w=16u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l31 lab=PCOPY}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l32 lab=GP}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l33 lab=CS}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l34 lab=VIN}
-T {half of the GP side, 28 um2 for the dead band} 1860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 100 0 0 {name=MPREM w=28u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half of the GP side, 16 um2 for the dead band} 1860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 100 0 0 {name=MPREM w=16u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 130 0 1 {name=l35 lab=PREM}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l36 lab=GP}
 C {devices/lab_pin.sym} 2520 70 0 1 {name=l37 lab=CS}
 C {devices/lab_pin.sym} 2520 100 0 1 {name=l38 lab=VIN}
 T {other half, into the pull-down remainder} 2560 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MNCOPY w=28u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MNCOPY w=16u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l39 lab=NCOPY}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l40 lab=GN}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l41 lab=CS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l42 lab=VIN}
 T {half of the GN side} 460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=MNREM w=28u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=MNREM w=16u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 330 0 1 {name=l43 lab=NREM}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l44 lab=GN}
 C {devices/lab_pin.sym} 1120 270 0 1 {name=l45 lab=CS}
 C {devices/lab_pin.sym} 1120 300 0 1 {name=l46 lab=VIN}
 T {other half, into the pull-up remainder} 1160 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MPCOPYDIODE w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MPCOPYDIODE w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l47 lab=PCOPY}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l48 lab=PCOPY}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l50 lab=VSS}
 T {copy of the GP half, long for low gm/Id} 1860 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=MNCOPYDIODE w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=MNCOPYDIODE w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 270 0 1 {name=l51 lab=NCOPY}
 C {devices/lab_pin.sym} 2480 300 0 0 {name=l52 lab=NCOPY}
 C {devices/lab_pin.sym} 2520 330 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 2520 300 0 1 {name=l54 lab=VSS}
 T {copy of the GN half} 2560 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=MPSUBTRACT w=2.6u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=MPSUBTRACT w=2.6u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l55 lab=PREM}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l56 lab=NCOPY}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l58 lab=VSS}
 T {1.3 of the GN half, sets the dead band} 460 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MNSUBTRACT w=2.6u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MNSUBTRACT w=2.6u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 470 0 1 {name=l59 lab=NREM}
 C {devices/lab_pin.sym} 1080 500 0 0 {name=l60 lab=PCOPY}
 C {devices/lab_pin.sym} 1120 530 0 1 {name=l61 lab=VSS}
