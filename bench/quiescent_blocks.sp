@@ -16,7 +16,7 @@ vmeter_tc vin vin_tc 0
 vmeter_pass vin vin_pass 0
 xbias vin_bias 0 ibias en ena ena_n restore ib_ea ib_gs ib_tc bias
 xea vin_ea 0 vref fb pg vout ib_ea ena error_amp
-xgs vin_gs 0 fb vref gs_p gs_n ib_gs gain_stage
+xgs vin_gs 0 fb vref gs_p gs_n ib_gs restore gain_stage
 xtc vin_tc 0 gs_p gs_n pg ib_tc restore ena transconductor
 xpass vin_pass pg vout pass_array
 xdiv vout fb 0 divider
