@@ -18,10 +18,11 @@ T {Both output gates float on rhigh and are driven across through cap_cmim.} -40
 T {MJOINLOW1 and MJOINLOW2 are the adaptive switch: on a large overshoot they join both output gates to the collapsed} -400 85 0 0 0.2 0.2 {}
 T {DRAIN_FB, near VSS, so the pull-up is fully on and the pull-down off. They stay off at rest at every corner.} -400 110 0 0 0.2 0.2 {}
 T {Each boost device mirrors a remainder, one diode current less three times the other, so both stay off within a} -400 135 0 0 0.2 0.2 {}
-T {few mV at FB and deliver up to about 40 uA into PG on large errors without touching the loop at rest.} -400 160 0 0 0.2 0.2 {}
-T {Twice that strength made the two boosts take turns after the edges and during start-up (19 to 21 us from a VIN ramp at tt).} -400 185 0 0 0.2 0.2 {}
-T {MINJECT copies the current of a diode held to VSS by CINJECT, 8 * 2.3 pF of capacitance from VIN, and MINJECTMIRROR} -400 210 0 0 0.2 0.2 {}
-T {passes it through the pull-up mirror into PG, so PG follows VIN at 10 kHz. MINJECTRETURN removes its DC.} -400 235 0 0 0.2 0.2 {}
+T {few mV at FB and deliver up to about 20 uA into PG on large errors without touching the loop at rest.} -400 160 0 0 0.2 0.2 {}
+T {Stronger boosts took turns after the edges and during start-up: four times this gave 21 us from a VIN ramp at tt,} -400 185 0 0 0.2 0.2 {}
+T {and twice this gave 35 us from EN at slow_cold once the gain stage held its offset on pseudo-resistors.} -400 210 0 0 0.2 0.2 {}
+T {MINJECT copies the current of a diode held to VSS by CINJECT, 8 * 2.3 pF of capacitance from VIN, and MINJECTMIRROR} -400 235 0 0 0.2 0.2 {}
+T {passes it through the pull-up mirror into PG, so PG follows VIN at 10 kHz. MINJECTRETURN removes its DC.} -400 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MBIAS w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l2 lab=IB}
@@ -137,12 +138,12 @@ C {devices/lab_pin.sym} 420 670 0 1 {name=l73 lab=REM_DOWN}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l74 lab=REM_DOWN}
 C {devices/lab_pin.sym} 420 730 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 700 0 0 {name=MBOOSTDOWN w=15u l=1u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 700 0 0 {name=MBOOSTDOWN w=8u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 670 0 1 {name=l77 lab=PG}
 C {devices/lab_pin.sym} 1080 700 0 0 {name=l78 lab=REM_DOWN}
 C {devices/lab_pin.sym} 1120 730 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1120 700 0 1 {name=l80 lab=VSS}
-T {15 times the remainder, about 40 uA at full error} 1160 740 0 0 0.2 0.2 {}
+T {8 times the remainder, about 20 uA at full error} 1160 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 700 0 0 {name=MCOPYUP w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l81 lab=REM_UP}
 C {devices/lab_pin.sym} 1780 700 0 0 {name=l82 lab=PULLUP_BIAS}
@@ -170,12 +171,12 @@ C {devices/lab_pin.sym} 1820 930 0 1 {name=l97 lab=BOOST_UP_BIAS}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l98 lab=BOOST_UP_BIAS}
 C {devices/lab_pin.sym} 1820 870 0 1 {name=l99 lab=VIN}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l100 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 900 0 0 {name=MBOOSTUP w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 900 0 0 {name=MBOOSTUP w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 930 0 1 {name=l101 lab=PG}
 C {devices/lab_pin.sym} 2480 900 0 0 {name=l102 lab=BOOST_UP_BIAS}
 C {devices/lab_pin.sym} 2520 870 0 1 {name=l103 lab=VIN}
 C {devices/lab_pin.sym} 2520 900 0 1 {name=l104 lab=VIN}
-T {4 times again, 16 in all} 2560 940 0 0 0.2 0.2 {}
+T {2 times again, 8 in all} 2560 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1100 0 0 {name=MSINKREFERENCE w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l105 lab=SINK_BIAS}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l106 lab=IB}
