@@ -115,6 +115,37 @@ Coupling residue held PG the wrong way after start-up
    release. A 25 mV residue then drove PG the wrong way for 20 us (start-up 27 us at fast_hot, and
    fast_cold never settled). The coupling is now 1 us and the restore lasts about 8 us.
 
+The cross-coupling corner showed as hysteresis
+   With 2 Mohm rhigh from each cross-coupled gate to its drain, the gain stage's positive feedback
+   acted only above 160 kHz, and the 2 us triangle of the latch bench read 18 to 23 mV of loop at a
+   ratio product of 0.56. The gates now return through MOS pseudo-resistors (corner near 100 Hz), and
+   the loop reads 0.25 to 0.30 mV over 10 samples.
+
+Parallel pseudo-resistors stored large swings
+   NMOS and PMOS pseudo-resistors in parallel each conduct exponentially in one direction, so a
+   saturation pumped charge onto the gates, and with NMOS alone the stage latched in the sweep. In
+   series, each half limits the direction in which it would conduct, so a large swing leaves no
+   residue.
+
+The gain stage cycled after the large edges
+   With the corner near 100 Hz, the low side of the gain stage collapsed by about 0.4 V on each large
+   error, and after the 50 to 0 mA edge VOUT cycled at 2 MHz between 1.15 and 1.29 V. NMOS followers
+   from VIN, biased from a replica of the output rest level, now clamp the low side.
+
+Weak restore switches in the gain stage
+   With 2 um switches and the PMOS well on VIN, the restore left the gates 64 mV off their drains at
+   slow_cold and start-up from EN took 20.9 us; at 125 C the PMOS switch leaked more than the
+   pseudo-resistors pass and held both outputs low. The switches are 10 um wide with the PMOS well on
+   the drain.
+
+The dead band of the transconductor closed under mismatch
+   Small weak-inversion halves and mirrors gave about 14% of current sigma against the 26% margin of
+   the 1.3 subtraction, so in 2 of 20 samples at tt the pull-down remainder conducted with equal
+   inputs, the fast path pulled PG against the error amplifier, and VOUT settled 82 and 89 mV high.
+   The halves and mirrors are now sized for 4 sigma from the kit's matching data (the calculation is
+   in the device table), and the 20 samples settle within 15 mV. The longer mirrors are slower, and
+   the undershoot at tt grew from 245 to 281 mV.
+
 Schematics and netlists
 -----------------------
 
