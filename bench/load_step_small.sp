@@ -15,14 +15,15 @@ xdut vin 0 vout vref ibias en crossldo
 .nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0
 cload vout 0 100p
 iload vout 0 pwl(0 45m 4u 45m 5u 50m 16u 50m 17u 45m)
-* the DC sweep moves this source, since a PWL source keeps its own value in DC
+* the DC sweep moves this source, since a PWL source keeps its own value in DC: the PWL
+* holds 45 mA there, so this source adds 0 to 5 mA on top of it
 iload_dc vout 0 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc iload_dc 45m 50m 5m
+dc iload_dc 0 5m 5m
 wrdata small_step_dc.dat v(vout)
 tran 2n 28u
 wrdata small_step.dat v(vout)

@@ -22,7 +22,8 @@ TRAIN_SECOND_RISE = 12e-6
 TRAIN_SECOND_FALL = 24e-6
 AFTER_STARTUP_RISE = 16e-6
 AFTER_STARTUP_FALL = 28e-6
-SMALL_LOW = 45e-3
+# bench/load_step_small.sp sweeps only the current added to the PWL sink's 45 mA in DC
+SMALL_ADDED = 5e-3
 
 # bench/latch.sp: sweep periods, and the window of the second triangle in periods
 LATCH_SWEEPS = {"fast": 2e-6, "slow": 4e-6}
@@ -75,8 +76,8 @@ def bench_after_startup(folder):
 def bench_small_step(folder):
     dc = os.path.join(folder, "small_step_dc.dat")
     return [step_figures(os.path.join(folder, "small_step.dat"), RISE, FALL,
-                         "--dc-light", str(dc_value(dc, "v(vout)", SMALL_LOW)),
-                         "--dc-heavy", str(dc_value(dc, "v(vout)", 50e-3)))]
+                         "--dc-light", str(dc_value(dc, "v(vout)", 0.0)),
+                         "--dc-heavy", str(dc_value(dc, "v(vout)", SMALL_ADDED)))]
 
 
 def latch_loop(folder, rate):
