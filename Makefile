@@ -35,7 +35,7 @@ netlist/pass_array.spice: netlist/make_pass_array.py
 bench: netlist
 	signoff sim signoff/crossldo.toml load_step --corner tt
 
-# design-review runs, about 10 minutes on 8 cores
+# design-review runs, about 5 minutes on 8 cores
 review: netlist
 	bash bench/review.sh
 

@@ -52,7 +52,7 @@ Characteristics
 Corners: tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.5 V, -40 and 125 C, worst-case passives),
 fast_cold and fast_hot (ff, 2.0 V, -40 and 125 C, best-case passives). Load steps are 0 to 50 mA and
 back with 1 us edges into 100 pF. Source: ``signoff run signoff/crossldo.toml`` (schematic) for the
-rows of the specification, ``make review`` for the rest; both on commit 8b40d80.
+rows of the specification, ``make review`` for the rest; both on commit 6c3ba9e, 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -63,28 +63,28 @@ rows of the specification, ``make review`` for the rest; both on commit 8b40d80.
      - Specification
      - Status
    * - VOUT, settled at 0 and 50 mA
-     - 1.2046 V (4.6 mV high)
-     - 3.5 to 6.3 mV high
+     - 1.2047 V (4.7 mV high)
+     - 2.4 to 7.6 mV high
      - within 24 mV
      - met
    * - Undershoot, 0 to 50 mA
-     - 245 mV
-     - 176 to 335 mV
+     - 281 mV
+     - 227 to 363 mV
      - at most 200 mV
      - unmet
    * - Overshoot, 50 to 0 mA
-     - 176 mV
-     - 133 to 263 mV
+     - 161 mV
+     - 121 to 217 mV
      - at most 220 mV
-     - unmet at slow_hot and fast_hot
+     - met
    * - Recovery to 1%
-     - 6.2 us
-     - 4.6 to 7.4 us
+     - 4.4 us
+     - 3.0 to 8.3 us
      - at most 3 us
      - unmet
    * - Phase margin, 0 / 1 / 50 mA
-     - 64 / 75 / 76 deg
-     - 62 to 83 deg
+     - 62 / 72 / 73 deg
+     - 60 to 82 deg
      - at least 45 deg
      - met
    * - Loop gain, 0 / 1 / 50 mA
@@ -93,66 +93,76 @@ rows of the specification, ``make review`` for the rest; both on commit 8b40d80.
      - at least 50 dB
      - met
    * - Loop crossover at 50 mA
-     - 216 kHz
-     - 76 to 297 kHz
+     - 212 kHz
+     - 75 to 288 kHz
      -
      -
    * - Load regulation, 0 to 50 mA
      -
-     - 0.4 mV at slow_cold, 1.5 V
+     - 0.35 mV at slow_cold, 1.5 V
      - at most 12 mV
      - met
    * - Quiescent current, no load
-     - 88.5 uA
+     - 99.1 uA
      -
      - at most 150 uA at tt
      - met
    * - PSRR at 10 kHz, 50 mA, 1.8 V
-     - 26.2 dB
-     - 23.2 to 28.9 dB
+     - 41.2 dB
+     - 39.1 to 42.2 dB
      - at least 40 dB
-     - unmet
+     - unmet at slow_hot
    * - PSRR at 100 kHz, 50 mA, 1.8 V
-     - 7.2 dB
-     - 4.6 to 9.5 dB
+     - 15.0 dB
+     - 9.5 to 20.1 dB
      - 25 dB (stretch)
      - unmet
    * - Start-up from EN
-     - 10.2 us
-     - 7.8 to 13.1 us
+     - 7.5 us
+     - 7.2 to 14.8 us
      - at most 20 us
      - met
    * - Start-up from a VIN ramp of 10 us
-     - 10.8 us
-     - 10.8 to 19.2 us
+     - 13.2 us
+     - 11.6 to 13.7 us
      - at most 20 us
      - met
+   * - Gain-stage hysteresis, 10 mismatch samples
+     - 0.25 to 0.30 mV
+     - 0.19 to 0.49 mV (``make review``)
+     - at most 1 mV
+     - met
    * - Undershoot over that of the class-A baseline
-     - 0.30
-     - 0.24 to 0.32
+     - 0.35
+     - 0.28 to 0.37
      - below 0.6 (stretch)
      - met
-   * - Untrimmed output error, 20 mismatch samples, mean + 3 sigma
-     - 120 mV (mean 28 mV)
+   * - Untrimmed output error, 20 mismatch samples
+     - mean 9.0 mV, -8.5 to 26.4 mV at 3 sigma
      -
      - reported
      -
 
-Quiescent current by block at tt, from bench quiescent_blocks: error amplifier 14.0 uA, gain stage
-29.5 uA, transconductor 4.5 uA, bias 0.3 uA, pass device and divider 38.5 uA, and 2 uA through IBIAS.
+Quiescent current by block at tt, from bench quiescent_blocks: error amplifier 19.8 uA, gain stage
+32.6 uA, transconductor 4.5 uA, bias below 1 nA from VIN, pass device and divider 40.3 uA, and 2 uA
+through IBIAS.
+
+Known limitation: over 10 mismatch samples of the load step at slow_cold, 2 did not settle within
+12 us of the 50 to 0 mA edge, and one kept a limit cycle of about 670 kHz at 0 mA (VOUT between 1.10
+and 1.28 V). The nominal devices settle at every corner. The cause is in ``doc/failures.rst``.
 
 Pass device
 -----------
 
 The pass device is 16 units of sg13_hv_pmos with L = 0.45 um and W = 320 um in 32 fingers, 5120 um
 in all. With 0.25 V across it and PG at 0.15 V it carries 52.8 mA at slow_hot and 57.3 mA at
-slow_cold, and its gate presents 10.0 to 11.5 pF (bench pass_gate).
+slow_cold, and its gate presents 10.0 to 11.5 pF (bench pass_gate, ``make review`` on commit 6c3ba9e).
 
 Area
 ----
 
 No cell is drawn yet. The device area, summed from the netlists by ``doc/area.py`` (gate W x L,
-MIM plate and rhigh body), is a lower bound for the drawn area.
+MIM plate and rhigh body) on commit 6c3ba9e, is a lower bound for the drawn area.
 
 .. list-table::
    :header-rows: 1
@@ -162,17 +172,17 @@ MIM plate and rhigh body), is a lower bound for the drawn area.
      - cap_cmim (um2)
      - rhigh (um2)
    * - error_amp
-     - 1273
-     - 12240
+     - 1744
+     - 13761
      - 84
    * - gain_stage
-     - 153
-     - 648
-     - 735
+     - 407
+     - 1331
+     - 0
    * - transconductor
-     - 85
-     - 2664
-     - 312
+     - 161
+     - 648
+     - 864
    * - bias
      - 81
      - 3600
@@ -180,7 +190,7 @@ MIM plate and rhigh body), is a lower bound for the drawn area.
    * - divider
      - 0
      - 1600
-     - 21
+     - 343
    * - pass array (16 units)
      - 2304
      - 0
@@ -194,4 +204,4 @@ Curves
 .. image:: loop_tt.png
 
 Both plots are written by ``doc/plots.py`` from the run folders of ``signoff run
-signoff/crossldo.toml`` at tt.
+signoff/crossldo.toml`` at tt, on commit 6c3ba9e (2026-12-24).

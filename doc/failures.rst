@@ -37,6 +37,11 @@ The review script stopped at the first missed row
    ``signoff sim`` exits non-zero when a row is missed, and the script ran under ``set -e``. It now
    writes each run's exit status beside its figures and goes on.
 
+The small step took its band from 90 mA
+   The 45 to 50 mA deck swept its DC source from 45 to 50 mA on top of the PWL sink, which holds its
+   own 45 mA in DC, so the band for the recovery was centred on VOUT at 90 and 95 mA: 0.976 V at
+   slow_hot, where the recovery was then never found. The sweep now adds 0 to 5 mA to the sink.
+
 Whole regulator
 ---------------
 
@@ -145,6 +150,17 @@ The dead band of the transconductor closed under mismatch
    The halves and mirrors are now sized for 4 sigma from the kit's matching data (the calculation is
    in the device table), and the 20 samples settle within 15 mV. The longer mirrors are slower, and
    the undershoot at tt grew from 245 to 281 mV.
+
+A limit cycle at 0 mA under mismatch (open)
+   Over 10 mismatch samples of the load step at slow_cold, 2 did not settle within 12 us of the 50 to
+   0 mA edge, and one (sample 7) kept a limit cycle of about 670 kHz with VOUT between 1.10 and 1.28 V,
+   read from a 40 us rerun of that sample with the internal nodes saved. Each large error drives the
+   gain stage's outputs unequally (0.48 to 0.86 V on one side, 0.54 to 0.86 V on the other), the 1 us
+   coupling charges to the difference, and between swings its residue (about 70 mV across the
+   transconductor's inputs) holds one remainder on and drives PG; at 0 mA only the divider's 40 uA
+   discharges VOUT, so the next swing starts before the residue has decayed. Not fixed in this cut:
+   a symmetric swing clamp on the gain stage and a residue budget that includes mismatch are the
+   candidates.
 
 Schematics and netlists
 -----------------------

@@ -23,30 +23,33 @@ when VOUT jumps. Every device is sg13_hv MOS, rhigh or cap_cmim.
 ## Results
 
 Figures from `signoff run signoff/crossldo.toml` on the schematic netlists with estimated wire loads
-(run of 2026-12-24 on commit 8b40d80, the last change to the circuits). Each row is judged at the five
-corners of the specification (tt 1.8 V 27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and 125 C) unless
-the row names fewer. The verdict of that run is SIGNOFF OPEN: every unmet row stands in
-`signoff/pending` with its reason.
+(run of 2026-12-24 on commit 6c3ba9e; the circuits last changed in dbc118a). Each row is judged at
+the five corners of the specification (tt 1.8 V 27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and
+125 C) unless the row names fewer. The verdict of that run is SIGNOFF OPEN: every unmet row stands
+in `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical (VOUT error, settled) | at most 24 mV | 4.6 mV | tt | met |
-| function | at most 24 mV | 6.3 mV | fast_hot | met |
-| undershoot, 0 to 50 mA in 1 us | at most 200 mV | 335 mV | slow_hot | unmet (176 mV at fast_cold) |
-| overshoot, 50 to 0 mA | at most 220 mV | 263 mV | slow_hot | unmet (133 mV at fast_cold) |
-| recovery to 1% | at most 3 us | 7.4 us | slow_hot | unmet |
-| phase margin at 0, 1, 50 mA | at least 45 deg | 62.4 deg | fast_cold, 0 mA | met |
-| loop gain at 0, 1, 50 mA | at least 50 dB | 53.0 dB | slow_hot, 50 mA | met |
-| load regulation, 0 to 50 mA | at most 12 mV | 0.4 mV | slow_cold | met |
-| quiescent current | at most 150 uA | 88.5 uA | tt | met |
-| PSRR at 10 kHz, 50 mA | at least 40 dB | 23.2 dB | slow_hot | unmet |
-| start-up from EN | at most 20 us | 13.1 us | slow_cold | met |
-| start-up from a VIN ramp | at most 20 us | 19.2 us | fast_cold | met |
-| gain-stage hysteresis, 10 samples | at most 1 mV | 23.3 mV | tt | unmet |
+| function_typical (VOUT error, settled) | at most 24 mV | 4.7 mV | tt | met |
+| function | at most 24 mV | 7.6 mV | slow_hot | met |
+| undershoot, 0 to 50 mA in 1 us | at most 200 mV | 363 mV | slow_hot | unmet (227 mV at fast_cold, 281 mV at tt) |
+| overshoot, 50 to 0 mA | at most 220 mV | 217 mV | slow_hot | met |
+| recovery to 1% | at most 3 us | 8.3 us | slow_hot | unmet (3.0 us at fast_cold, 4.4 us at tt) |
+| phase margin at 0, 1, 50 mA | at least 45 deg | 60.1 deg | fast_cold, 0 mA | met |
+| loop gain at 0, 1, 50 mA | at least 50 dB | 52.8 dB | slow_hot, 50 mA | met |
+| load regulation, 0 to 50 mA | at most 12 mV | 0.35 mV | slow_cold | met |
+| quiescent current | at most 150 uA | 99.1 uA | tt | met |
+| PSRR at 10 kHz, 50 mA | at least 40 dB | 39.1 dB | slow_hot | unmet (40.7 to 42.2 dB at the other corners) |
+| start-up from EN | at most 20 us | 14.8 us | slow_hot | met |
+| start-up from a VIN ramp | at most 20 us | 13.7 us | slow_hot | met |
+| gain-stage hysteresis, 10 samples | at most 1 mV | 0.30 mV | tt | met |
 | model agreement | at most 15 % | | | not built |
-| stretch: undershoot against the class-A baseline | at most 0.6 | 0.32 | slow_cold | met |
-| stretch: PSRR at 100 kHz | at least 25 dB | 4.6 dB | slow_hot | unmet |
-| stretch: untrimmed output error, 20 samples | reported | 120 mV (mean + 3 sigma) | tt | reported |
+| stretch: undershoot against the class-A baseline | at most 0.6 | 0.37 | fast_cold | met |
+| stretch: PSRR at 100 kHz | at least 25 dB | 9.5 dB | slow_hot | unmet |
+| stretch: untrimmed output error, 20 samples | reported | -8.5 to 26.4 mV (mean - 3 sigma to mean + 3 sigma; mean 9.0 mV) | tt | reported |
+
+The whole run took 79 s of wall time on 8 cores. The start-up bench notes that one operating point
+converged only through ngspice's transient fallback.
 
 ## Sign-off
 
@@ -65,7 +68,7 @@ make bench     # netlists the schematics and runs the load step at tt
 make test      # netlists, runs the measurement tests, prints signoff/pending and runs the whole sign-off
 ```
 
-`make review` runs the design-review benches (about 15 minutes on 8 cores) and keeps their output in
+`make review` runs the design-review benches (about 5 minutes on 8 cores) and keeps their output in
 `build/review/`. `make schematics` types the leaf schematics out again from their device tables.
 
 | Tool | Version used | Where |
@@ -78,17 +81,19 @@ make test      # netlists, runs the measurement tests, prints signoff/pending an
 
 ## Design records
 
+Block figures from `make review` (`bench/review.sh`) on commit 6c3ba9e, 2026-12-24, schematic view.
+
 | Record | Value | Run |
 |---|---|---|
 | pass array | 16 units of sg13_hv_pmos, W 320 um (32 fingers), L 0.45 um; 5120 um in all | `netlist/pass_array.spice` |
 | pass current at 0.25 V across, PG at 0.15 V | 52.8 mA at slow_hot, 57.3 mA at slow_cold | `make review`, bench pass_gate |
-| pass gate capacitance at that point | 10.0 pF at slow_hot, 10.9 pF at tt | `make review`, bench pass_gate |
-| gain stage gain and bandwidth, loaded | 5.29 at 37.5 MHz at tt; 4.74 to 5.54 at 29 to 47 MHz over the corners | `make review`, bench gain_stage_ac |
-| fast path, 10 mV step at FB into the real gate | 150 uA never reached; peak 13 uA at tt (7.6 to 17.8 uA over the corners) | `make review`, bench fast_path |
-| pass current 1.2 mA after the load edge starts | 35.4 ns at tt, 32 to 39 ns over the corners (budget 24 ns) | `make review`, bench load_step |
-| loop crossover at 50 mA | 216 kHz at tt, 76 to 297 kHz over the corners | `make review`, bench loop |
-| quiescent current by block at tt | error amplifier 14.0 uA, gain stage 29.5 uA, transconductor 4.5 uA, bias 0.3 uA, pass device and divider 38.5 uA, IBIAS 2 uA | `make review`, bench quiescent_blocks |
-| load step run time at tt, one ngspice thread | 18 s (budget 1 minute) | `signoff sim signoff/crossldo.toml load_step --corner tt`, wall time |
+| pass gate capacitance at that point | 10.0 pF at slow_hot, 10.9 pF at tt, 11.5 pF at fast_cold | `make review`, bench pass_gate |
+| gain stage gain and bandwidth, loaded | 4.79 at 31.5 MHz at tt; 4.58 to 6.90 at 20.6 to 38.2 MHz over the corners | `make review`, bench gain_stage_ac |
+| fast path, 10 mV step at FB into the real gate | 150 uA never reached; peak 8.8 uA at tt (5.9 to 11.2 uA over the corners) | `make review`, bench fast_path |
+| pass current 1.2 mA after the load edge starts | 35.9 ns at tt, 33.8 to 39.1 ns over the corners (budget 24 ns) | `make review`, bench load_step |
+| loop crossover at 50 mA | 212 kHz at tt, 75 to 288 kHz over the corners | `make review`, bench loop |
+| quiescent current by block at tt | error amplifier 19.8 uA, gain stage 32.6 uA, transconductor 4.5 uA, bias below 1 nA, pass device and divider 40.3 uA, IBIAS 2 uA | `make review`, bench quiescent_blocks |
+| load step run time at tt, one ngspice thread | 23 s (budget 1 minute) | `make bench-time`, wall time |
 
 ## Folders
 
