@@ -5,7 +5,7 @@ import os
 import sys
 
 from measure import hysteresis, load_step, loop, probes, startup
-from measure.cli import decimal
+from measure.cli import print_figures
 from measure.waveform import MeasureError, dc_value, read_real
 
 # bench/load_step.sp
@@ -125,9 +125,7 @@ def report(measurements):
     for groups in measurements:
         try:
             for figures in groups:
-                for name, value in figures.items():
-                    print(f"{name} = {decimal(value)}", flush=True)
-                    printed += 1
+                printed += print_figures(figures)
         except MeasureError as error:
             print(f"measure.benches: {error}", file=sys.stderr)
             failed += 1

@@ -26,12 +26,18 @@ def decimal(value):
     return np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="-")
 
 
+def print_figures(figures):
+    """Print one group of figures as name = value lines; returns how many were printed."""
+    for name, value in figures.items():
+        print(f"{name} = {decimal(value)}", flush=True)
+    return len(figures)
+
+
 def run(program, groups):
     """Print each group of figures as it comes; stop with status 1 at the first failure."""
     try:
         for figures in groups:
-            for name, value in figures.items():
-                print(f"{name} = {decimal(value)}", flush=True)
+            print_figures(figures)
     except MeasureError as error:
         print(f"{program}: {error}", file=sys.stderr)
         sys.exit(1)

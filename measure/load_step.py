@@ -12,8 +12,9 @@ RECORD_AFTER_EDGE = 10e-6
 BAND = 0.01
 
 
-def settled(time, vout, instant):
-    return window_mean(time, vout, instant - SETTLE_WINDOW, instant)
+def settled(time, value, instant):
+    """Mean over the SETTLE_WINDOW that ends at instant."""
+    return window_mean(time, value, instant - SETTLE_WINDOW, instant)
 
 
 def check_timing(time, rise, fall, edge):

@@ -1,6 +1,5 @@
 """Tests of the hysteresis measurement on comparator records of known trip points."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tests.helpers import run_module  # noqa: E402
 from measure.hysteresis import hysteresis_figures  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -85,8 +85,7 @@ def test_input_that_never_turns_fails():
 # Command line
 
 def run_cli(*arguments):
-    return subprocess.run([sys.executable, "-m", "measure.hysteresis", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return run_module("measure.hysteresis", *arguments)
 
 
 def test_command_line_with_differential_columns(tmp_path):

@@ -1,6 +1,5 @@
 """Tests of the loop-gain measurement on return ratios of known margin."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tests.helpers import run_module  # noqa: E402
 from measure.loop import loop_figures  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -86,8 +86,7 @@ def test_unmeasurable_loops_fail(magnitude, phase, first, message):
 # Command line
 
 def run_cli(*arguments):
-    return subprocess.run([sys.executable, "-m", "measure.loop", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return run_module("measure.loop", *arguments)
 
 
 def test_command_line_on_a_small_table():

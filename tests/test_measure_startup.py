@@ -1,6 +1,5 @@
 """Tests of the start-up measurement on piecewise-linear VOUT records of known answer."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tests.helpers import run_module, write_table  # noqa: E402
 from measure.startup import peak, startup_time  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -73,13 +73,8 @@ def test_peak_ignores_what_comes_before_the_start():
 
 # Command line
 
-def write_table(path, scale_name, scale, vout):
-    np.savetxt(path, np.column_stack((scale, vout)), fmt="%.9e", header=f"{scale_name} v(vout)", comments="")
-
-
 def run_cli(*arguments):
-    return subprocess.run([sys.executable, "-m", "measure.startup", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return run_module("measure.startup", *arguments)
 
 
 def test_command_line_with_a_dc_sweep(tmp_path):
