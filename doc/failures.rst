@@ -4,6 +4,10 @@ Design failures
 Each entry gives what went wrong, why, and what was changed. They are kept so that the same mistake is
 not made twice.
 
+The figures in an entry come from the bench or run that it names, on the commit of the time when
+the failure was found, and were not rerun on later commits. Current figures are in the README and
+the datasheet, with their runs.
+
 Benches and measurement
 -----------------------
 
