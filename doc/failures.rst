@@ -229,6 +229,18 @@ Kit passives cost 10 to 28 mV of undershoot
    from 250 and 258 mV to 261 and 280 mV at slow_hot and fast_hot. The long rhigh returns add
    capacitance at the transconductor's gates and at the tail gate. Shorter returns were not tried.
 
+Larger transconductor copies cost recovery (open)
+   The offset at the transconductor's gates is 4.4 mV sigma by the kit's matching data, and a DC
+   sweep of the cell alone over 20 mismatch samples at tt gave 3.4 mV sigma (the dead band's centre,
+   read where the drive reaches 1 uA each way). The aim is 6 mV at 3 sigma. Four sizings were tried
+   in the load step and the same sweep. Copy halves of 8u/2u with copy diodes of 4u/4u and subtract
+   devices of 48u/4u gave 2.0 mV sigma, but the longer NMOS mirror slowed the subtraction and the
+   overshoot at slow_hot rose from 219.7 to 221.8 mV, past the limit. The PMOS copies alone (8u/2u)
+   gave 3.2 mV sigma and 3.42 us of recovery at slow_cold. Copy halves as large as the remainders
+   (16u/1u, copy diodes 8u/2u) gave 2.4 mV sigma, 273.8 mV of undershoot at fast_hot instead of 280,
+   but 3.03 us of recovery at slow_cold. The cell keeps its first sizes, and the offset stays above
+   the aim.
+
 Schematics and netlists
 -----------------------
 

@@ -9,6 +9,9 @@ T {enable} -2780 -1180 0 0 0.3 0.3 {}
 T {bias} -2420 -1180 0 0 0.3 0.3 {}
 T {input coupling and gate returns} -1300 -1180 0 0 0.3 0.3 {}
 T {tail, pair and dead band} 140 -1180 0 0 0.3 0.3 {}
+T {Offset at GP and GN from the kit's matching data (4.5 mV um PMOS, 7 mV um NMOS):
+4.4 mV sigma, 13 mV at 3 sigma, above the 6 mV aim. Larger copies and mirrors
+reach it but cost recovery at slow_cold (design failures, transconductor offset).} 140 -1120 0 0 0.2 0.2 {}
 T {keeper} 1600 -1180 0 0 0.3 0.3 {}
 T {tail boost and push-pull outputs} 2250 -1180 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -2900 -1100 0 1 {name=p1 lab=VIN}
@@ -236,7 +239,8 @@ N 920 -820 2620 -820 {lab=BOOST}
 C {devices/lab_wire.sym} 1500 -820 0 0 {name=l19 sig_type=std_logic lab=BOOST}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -650 0 0 {name=MPREM w=16u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {four units,
-remainder half} 430 -610 0 0 0.2 0.2 {}
+remainder half,
+1.1 mV sigma Vth} 430 -610 0 0 0.2 0.2 {}
 N 420 -740 420 -680 {lab=CS}
 N 420 -650 430 -650 {lab=VIN}
 N 430 -650 430 -690 {lab=VIN}
@@ -249,7 +253,8 @@ N 340 -580 640 -580 {lab=GP}
 N 640 -580 640 -650 {lab=GP}
 N 640 -650 680 -650 {lab=GP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -650 0 0 {name=MPCOPY w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {one unit, copy half} 730 -610 0 0 0.2 0.2 {}
+T {one unit, copy half,
+2.3 mV sigma Vth} 730 -610 0 0 0.2 0.2 {}
 N 720 -740 720 -680 {lab=CS}
 N 720 -650 730 -650 {lab=VIN}
 N 730 -650 730 -690 {lab=VIN}
@@ -257,7 +262,8 @@ N 730 -690 760 -690 {lab=VIN}
 C {devices/lab_pin.sym} 760 -690 0 1 {name=l21 sig_type=std_logic lab=VIN}
 N 720 -620 720 170 {lab=PCOPY}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -650 0 0 {name=MNCOPY w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {one unit, copy half} 1030 -610 0 0 0.2 0.2 {}
+T {one unit, copy half,
+2.3 mV sigma Vth} 1030 -610 0 0 0.2 0.2 {}
 N 1020 -740 1020 -680 {lab=CS}
 N 1020 -650 1030 -650 {lab=VIN}
 N 1030 -650 1030 -690 {lab=VIN}
@@ -266,7 +272,8 @@ C {devices/lab_pin.sym} 1060 -690 0 1 {name=l22 sig_type=std_logic lab=VIN}
 N 1020 -620 1020 170 {lab=NCOPY}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -650 0 0 {name=MNREM w=16u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {four units,
-remainder half} 1330 -610 0 0 0.2 0.2 {}
+remainder half,
+1.1 mV sigma Vth} 1330 -610 0 0 0.2 0.2 {}
 N 1320 -740 1320 -680 {lab=CS}
 N 1320 -650 1330 -650 {lab=VIN}
 N 1330 -650 1330 -690 {lab=VIN}
@@ -276,7 +283,8 @@ N 1320 -620 1320 170 {lab=NREM}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 200 0 1 {name=MPSUBTRACT w=24u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {three times the copy
 per unit, sets the
-dead band} 470 240 0 0 0.2 0.2 {}
+dead band,
+1.0 mV sigma Vth} 470 240 0 0 0.2 0.2 {}
 N 420 230 420 240 {lab=VSS}
 N 420 240 420 300 {lab=VSS}
 N 420 200 410 200 {lab=VSS}
@@ -287,7 +295,8 @@ N 540 80 540 200 {lab=NCOPY}
 N 540 200 460 200 {lab=NCOPY}
 C {devices/lab_wire.sym} 640 80 0 0 {name=l24 sig_type=std_logic lab=NCOPY}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=MPCOPYDIODE w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy diode} 740 240 0 0 0.2 0.2 {}
+T {copy diode,
+3.5 mV sigma Vth} 740 240 0 0 0.2 0.2 {}
 N 720 230 720 240 {lab=VSS}
 N 720 240 720 300 {lab=VSS}
 N 720 200 730 200 {lab=VSS}
@@ -301,7 +310,8 @@ N 1200 60 1200 200 {lab=PCOPY}
 N 1200 200 1280 200 {lab=PCOPY}
 C {devices/lab_wire.sym} 900 60 0 0 {name=l25 sig_type=std_logic lab=PCOPY}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MNCOPYDIODE w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy diode} 1040 240 0 0 0.2 0.2 {}
+T {copy diode,
+3.5 mV sigma Vth} 1040 240 0 0 0.2 0.2 {}
 N 1020 230 1020 240 {lab=VSS}
 N 1020 240 1020 300 {lab=VSS}
 N 1020 200 1030 200 {lab=VSS}
@@ -313,7 +323,8 @@ N 920 140 1020 140 {lab=NCOPY}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=MNSUBTRACT w=24u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {three times the copy
 per unit, sets the
-dead band} 1340 240 0 0 0.2 0.2 {}
+dead band,
+1.0 mV sigma Vth} 1340 240 0 0 0.2 0.2 {}
 N 1320 230 1320 240 {lab=VSS}
 N 1320 240 1320 300 {lab=VSS}
 N 1320 200 1330 200 {lab=VSS}
