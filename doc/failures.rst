@@ -234,13 +234,13 @@ Larger transconductor copies cost recovery (open)
    sweep of the cell alone over 20 mismatch samples at tt gave 3.4 mV sigma (the dead band's centre,
    read where the drive reaches 1 uA each way). The aim is 6 mV at 3 sigma. Four sizings were tried
    in the load step and the same sweep. Copy halves of 12u/3u with mirrors of L = 8 um gave 1.6 mV
-   sigma, but 277.6 mV of undershoot and 221.7 mV of overshoot at slow_hot. Copy halves of 8u/2u with copy diodes of 4u/4u and subtract
-   devices of 48u/4u gave 2.0 mV sigma, but the longer NMOS mirror slowed the subtraction and the
-   overshoot at slow_hot rose from 219.7 to 221.8 mV, past the limit. The PMOS copies alone (8u/2u)
-   gave 3.2 mV sigma and 3.42 us of recovery at slow_cold. Copy halves as large as the remainders
-   (16u/1u, copy diodes 8u/2u) gave 2.4 mV sigma, 273.8 mV of undershoot at fast_hot instead of 280,
-   but 3.03 us of recovery at slow_cold. The cell keeps its first sizes, and the offset stays above
-   the aim.
+   sigma, but 277.6 mV of undershoot and 221.7 mV of overshoot at slow_hot. Copy halves of 8u/2u
+   with copy diodes of 4u/4u and subtract devices of 48u/4u gave 2.0 mV sigma, but the longer NMOS
+   mirror slowed the subtraction and the overshoot at slow_hot rose from 219.7 to 221.8 mV, past the
+   limit. The PMOS copies alone (8u/2u) gave 3.2 mV sigma and 3.42 us of recovery at slow_cold. Copy
+   halves as large as the remainders (16u/1u, copy diodes 8u/2u) gave 2.4 mV sigma, 273.8 mV of
+   undershoot at fast_hot instead of 280, but 3.03 us of recovery at slow_cold. The cell keeps its
+   first sizes, and the offset stays above the aim.
 
 Schematics and netlists
 -----------------------
