@@ -17,11 +17,17 @@ cload vout 0 100p
 
 .control
 set num_threads=1
+save all @n.xdut.xcore.xtc.xmtail.nsg13_hv_pmos[ids]
 tran 10n 20u
 * VIN current plus the 2 uA drawn through the bias pin
 meas tran isupply avg i(vsupply) from=18u to=20u
 meas tran vbias_pin avg v(ibias) from=18u to=20u
 let iq_ua = (-isupply + 2e-6 - vbias_pin/20e6)*1e6
 echo "iq_ua = $&iq_ua"
+
+* the fast path's tail at rest, which a held remainder would raise
+meas tran tc_tail avg @n.xdut.xcore.xtc.xmtail.nsg13_hv_pmos[ids] from=18u to=20u
+let tc_tail_ua = abs(tc_tail)*1e6
+echo "tc_tail_ua = $&tc_tail_ua"
 .endc
 .end
