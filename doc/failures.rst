@@ -242,6 +242,16 @@ Larger transconductor copies cost recovery (open)
    undershoot at fast_hot instead of 280, but 3.03 us of recovery at slow_cold. The cell keeps its
    first sizes, and the offset stays above the aim.
 
+A lower idle tail cost undershoot (open)
+   At rest the transconductor's tail reads 1.56 to 2.34 uA over 10 mismatch samples at slow_cold
+   (2.04 uA nominal), so some samples exceed the 2 uA that the design review sets for a fast path at
+   rest. The spread, 11% sigma, comes from the small devices of the tail's bias chain. Longer NMOS
+   sink devices (2u/8u and 1u/8u in place of 1u/4u and 0.5u/4u) set the nominal tail to 1.74 uA and
+   the samples to 1.29 to 1.99 uA, but the undershoot rose from 195 to 197.4 mV at tt and from 280
+   to 282.6 mV at fast_hot, and the overshoot at slow_hot reached 219.8 mV. A tail sink of 0.8u/8u
+   (1.36 uA) cost 6 mV of undershoot at tt, and a larger bootstrap capacitor (0.5 pF) did not win it
+   back. The first sizes are kept.
+
 Schematics and netlists
 -----------------------
 
