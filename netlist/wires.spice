@@ -20,14 +20,6 @@ cw_fb FB VSS 15f
 cw_pg PG VSS 20f
 .ends wires_error_amp
 
-.subckt wires_gain_stage VIN VSS FB VREF GS_P GS_N
-cw_fb FB VSS 10f
-cw_vref VREF VSS 10f
-* short hop to the coupling capacitors
-cw_gs_p GS_P VSS 5f
-cw_gs_n GS_N VSS 5f
-.ends wires_gain_stage
-
 .subckt wires_transconductor VIN VSS GS_P GS_N PG
 cw_gs_p GS_P VSS 5f
 cw_gs_n GS_N VSS 5f
