@@ -85,11 +85,11 @@ first-stage diode current less a share of the other:
   REF diode current away, and what is left flows into MREMDOWNDIODE. MBOOSTDOWN pulls 8 times that
   out of PG.
 * Boost up: MCOPYUP copies a quarter of the REF diode current through the pull-up mirror, MSUBTRACTUP
-  takes five quarters of the FB diode current away, and the remainder is mirrored 4 times by
+  takes 4.5 quarters of the FB diode current away, and the remainder is mirrored 4 times by
   MBOOSTUPMIRROR and 10 times again by MBOOSTUP into PG.
 
 The boost down starts once the FB diode carries twice the REF diode current, and the boost up once the
-REF diode carries five times the FB diode current, so the loop at rest does not see the boosts. The
+REF diode carries 4.5 times the FB diode current, so the loop at rest does not see the boosts. The
 boost up is the stronger one (40 times its remainder against 8) because it takes PG back up after the
 50 to 0 mA edge, and the PG stop below keeps it from driving the pass device fully off. The first cut
 had no PG stop, subtracted three quarters on both sides and gave 8 times the remainder both ways.

@@ -210,6 +210,15 @@ Strong error-amplifier boosts took turns again
    instead of three, so it starts later, with a gain of 40. The boost-down subtracts twice the
    reference side, so it starts earlier, because the last 20 mV of the recovery rest on it.
 
+The drawn gain stage raised the overshoot past the limit
+   With the gain stage's extraction in the regulator's rows, the overshoot at slow_hot rose from
+   219.7 to 220.3 mV. During the 1 us falling ramp the transconductor hardly fires, because its
+   100 ns coupling sees little of a slow ramp, and the error amplifier's boost up works in bursts. A
+   boost of 48 times instead of 40 gave 199 mV there, but 216 mV at tt (186 before) and 8.2 us of
+   recovery at slow_cold. A subtraction of 4 times the FB side instead of 5 gave 214 mV, but 4.7 us
+   of recovery at fast_hot. A subtraction of 4.5 times gives 216.6 mV at slow_hot and 3.01 us of
+   recovery at fast_hot, and is kept (load-step runs of 2026-12-24 on the extracted gain stage).
+
 A boost pair beyond 30 mV at FB came too late
    A separate PMOS pair with remainders beyond about 30 mV at FB (80 uA up, 30 uA down), as in the
    behavioural study, gave 236 to 323 mV of undershoot and 319 to 416 mV of overshoot. During a 1 us

@@ -387,8 +387,8 @@ N 3750 -1460 3760 -1460 {lab=VIN}
 N 3710 -1420 3710 -1040 {lab=PULLUP_BIAS}
 N 3750 -1390 3750 -460 {lab=REM_UP}
 N 3750 -460 3750 -430 {lab=REM_UP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3730 -400 0 0 {name=MSUBTRACTUP w=40u l=4u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {five units of
+C {sg13g2_pr/sg13_hv_nmos.sym} 3730 -400 0 0 {name=MSUBTRACTUP w=36u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4.5 units of
 the FB diode} 3770 -360 0 0 0.2 0.2 {}
 N 3650 -720 3650 -400 {lab=DRAIN_FB}
 N 3650 -400 3710 -400 {lab=DRAIN_FB}
