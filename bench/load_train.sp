@@ -23,9 +23,15 @@ iload_dc vout 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* drive into PG from the drain currents of the transconductor's output devices (kit's PSP ids)
+save v(vout) v(xdut.xcore.pg)
++ @n.xdut.xcore.xtc.xmpullup.nsg13_hv_pmos[ids] @n.xdut.xcore.xtc.xmpulldown.nsg13_hv_nmos[ids]
+
 dc iload_dc 0 50m 50m
 wrdata load_train_dc.dat v(vout)
 tran 2n 36u
-wrdata load_train.dat v(vout)
+wrdata load_train.dat v(vout) v(xdut.xcore.pg)
++ @n.xdut.xcore.xtc.xmpullup.nsg13_hv_pmos[ids] @n.xdut.xcore.xtc.xmpulldown.nsg13_hv_nmos[ids]
 .endc
 .end

@@ -4,7 +4,7 @@ The edge and start times below must match the parameters of the decks in bench/.
 import os
 import sys
 
-from measure import hysteresis, load_step, loop, probes, startup
+from measure import firing, hysteresis, load_step, loop, probes, startup
 from measure.cli import print_figures
 from measure.waveform import MeasureError, dc_value, read_real
 
@@ -14,12 +14,17 @@ FALL = 16e-6
 EDGE = 1e-6
 PASS_CURRENT = 1.2e-3
 
+# drain currents of the transconductor's output devices, saved by the load-step decks
+PULLUP = "@n.xdut.xcore.xtc.xmpullup.nsg13_hv_pmos[ids]"
+PULLDOWN = "@n.xdut.xcore.xtc.xmpulldown.nsg13_hv_nmos[ids]"
+
 # bench/startup.sp
 EVENT = 1e-6
 
 # review variants: bench/load_train.sp, bench/load_step_after_startup.sp, bench/load_step_small.sp
 TRAIN_SECOND_RISE = 12e-6
 TRAIN_SECOND_FALL = 24e-6
+TRAIN_EDGES = [("rise1", 4e-6, -1), ("fall1", 8e-6, 1), ("rise2", 12e-6, -1), ("fall2", 24e-6, 1)]
 AFTER_STARTUP_RISE = 16e-6
 AFTER_STARTUP_FALL = 28e-6
 # bench/load_step_small.sp sweeps only the current added to the PWL sink's 45 mA in DC
@@ -45,10 +50,22 @@ def review_probes(folder):
     yield {"dip_after_overshoot_mv": 1e3 * probes.dip_below_band(time, vout, FALL, dc_light)}
 
 
+def fast_path_edges(path, edges):
+    """Fast-path firings, PG top and late ripple after each (name, start, answer) edge.
+
+    Each edge's window runs to the next edge, the last one to the end of the record.
+    """
+    time, (vout, gate, pullup, pulldown) = read_real(path, ["v(vout)", "v(xdut.xcore.pg)", PULLUP, PULLDOWN])
+    stops = [start for _, start, _ in edges[1:]] + [time[-1]]
+    windows = [(name, start, stop, answer) for (name, start, answer), stop in zip(edges, stops)]
+    yield from firing.edge_figures(time, vout, gate, firing.drive_into_gate(pullup, pulldown), windows)
+
+
 def bench_load_step(folder):
     return [step_figures(os.path.join(folder, "load_step.dat"), RISE, FALL,
                          "--dc", os.path.join(folder, "load_step_dc.dat")),
-            review_probes(folder)]
+            review_probes(folder),
+            fast_path_edges(os.path.join(folder, "load_step.dat"), [("rise", RISE, -1), ("fall", FALL, 1)])]
 
 
 def bench_loop(folder):
@@ -63,9 +80,13 @@ def bench_startup(folder):
 
 
 def bench_load_train(folder):
-    """The second rising edge of the train, judged like the single step."""
+    """The second rising edge of the train, judged like the single step, and the fast path after every edge.
+
+    Only the last two edges are followed by more than 10 us, so only they get a ripple figure.
+    """
     return [step_figures(os.path.join(folder, "load_train.dat"), TRAIN_SECOND_RISE, TRAIN_SECOND_FALL,
-                         "--dc", os.path.join(folder, "load_train_dc.dat"))]
+                         "--dc", os.path.join(folder, "load_train_dc.dat")),
+            fast_path_edges(os.path.join(folder, "load_train.dat"), TRAIN_EDGES)]
 
 
 def bench_after_startup(folder):

@@ -9,6 +9,9 @@ from measure.waveform import MeasureError
 
 THRESHOLD = 5e-6
 
+# VOUT must hold still from this long after each edge start to the end of that edge's window
+RIPPLE_DELAY = 10e-6
+
 
 def check_record(time, value, name):
     time = np.asarray(time, dtype=float)
@@ -76,3 +79,32 @@ def peak_to_peak(time, value, start, stop):
     time, value = check_record(time, value, "value")
     _, samples = segment(time, value, start, stop)
     return float(samples.max() - samples.min())
+
+
+def drive_into_gate(pullup, pulldown):
+    """Transconductor current into PG from the kit's ids of its output devices.
+
+    The PMOS ids is positive while it sources current into its drain, the NMOS ids while it sinks
+    current from its drain, so the pull-up adds and the pull-down subtracts.
+    """
+    return np.asarray(pullup, dtype=float) - np.asarray(pulldown, dtype=float)
+
+
+def edge_figures(time, vout, gate, drive, edges, ripple_delay=RIPPLE_DELAY):
+    """Firings each way, largest drive each way, PG top and late VOUT ripple after each edge.
+
+    edges holds (name, start, stop, answer) with answer as in edge_firings. An edge whose window is
+    no longer than ripple_delay has no late stretch, so it gets no ripple figure.
+    """
+    for name, start, stop, answer in edges:
+        toward, back = edge_firings(time, drive, start, stop, answer)
+        figures = {
+            f"{name}_firings_toward": toward,
+            f"{name}_firings_back": back,
+            f"{name}_fast_toward_peak_ua": 1e6 * peak(time, answer * drive, start, stop),
+            f"{name}_fast_back_peak_ua": 1e6 * peak(time, -answer * drive, start, stop),
+            f"{name}_pg_top_v": peak(time, gate, start, stop),
+        }
+        if stop - start > ripple_delay:
+            figures[f"{name}_ripple_mv"] = 1e3 * peak_to_peak(time, vout, start + ripple_delay, stop)
+        yield figures
