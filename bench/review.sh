@@ -18,6 +18,7 @@ run() {
 run fast_path fast_path
 run load_step load_step
 run loop loop
+run loop_fast loop_fast --at iload=0,0.001,0.05
 run load_step_small load_step_small
 run load_step_after_startup load_step_after_startup
 run load_train load_train
