@@ -12,7 +12,7 @@ from measure.benches import report
 from measure.crossing import crossings
 from measure.waveform import MeasureError, read_complex, read_real
 
-# bench/loop_fast.sp
+# bench/loop_fast.sp, drive_cycles and drive_steps
 DRIVE_CYCLES = 6
 DRIVE_STEPS = 20
 # cycles at the start of each step left out, so the fundamental is read on a settled stretch
@@ -55,6 +55,9 @@ def describing_function(time, drive_in, drive_out, frequency, cycles=DRIVE_CYCLE
     if not 0 <= settle < cycles:
         raise MeasureError(f"{settle} settling cycles leave nothing of a {cycles}-cycle step")
     period = 1 / frequency
+    if abs(time[-1] - steps * cycles * period) > 0.01 * cycles * period:
+        raise MeasureError(f"the record ends at {time[-1]:.4g} s, where {steps} steps of {cycles} cycles end at "
+                           f"{steps * cycles * period:.4g} s: the deck's drive differs from the one measured here")
     amplitudes, gains = [], []
     for step in range(steps):
         start = (step * cycles + settle) * period

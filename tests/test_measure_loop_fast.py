@@ -150,3 +150,9 @@ def test_post_script_fails_without_records(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 1
     assert "cannot read" in result.stderr
+
+
+def test_record_of_another_length_fails():
+    time, drive_in, drive_out = stepped_drive(5e6, 0.02, 1.3, 6, 12, 0.1, 2e-3, 0.0)
+    with pytest.raises(MeasureError, match="record ends"):
+        loop_fast.describing_function(time, drive_in, drive_out, 5e6, cycles=6, steps=10, settle=2)
