@@ -205,8 +205,9 @@ proc paired {name source list} {
 # Taps
 
 # a tap is a short vertical bar of contacts with one M2 drop at its middle
+array set well_taps {}
 proc tap {kind x net} {
-    global row_name row_base row_top
+    global row_name row_base row_top well_taps
     set height 1.2
     set y0 [expr {$row_base + ($kind eq "n" ? 0.62 : 0.18)}]
     set y1 [expr {$y0 + $height}]
@@ -217,6 +218,9 @@ proc tap {kind x net} {
     via via1 [expr {$x + 0.18}] $middle
     rect m2 [expr {$x + 0.04}] [expr {$middle - 0.15}] [expr {$x + 0.32}] [expr {$middle + 0.15}]
     drop [expr {$x + 0.18}] $middle "$row_name.sd" $net
+    if {$kind eq "n" && $net eq "VIN"} {
+        lappend well_taps($row_name) [expr {$x + 0.18}]
+    }
     set top [expr {$y1 + ($kind eq "n" ? 0.62 : 0.18)}]
     if {$top > $row_top} {
         set row_top $top
@@ -233,10 +237,29 @@ proc strip {} {
     skip 1.2
 }
 
-proc bar {x0 y0 x1 y1} {
-    rect hvpsd $x0 $y0 $x1 $y1
-    rect hvpsc [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+proc bar {x0 y0 x1 y1 {kind p}} {
+    rect hv${kind}sd $x0 $y0 $x1 $y1
+    rect hv${kind}sc [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
     rect m1 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
+}
+
+# The same under a PMOS row, inside the well: an N+ strip between the row's VIN taps,
+# joined to each tap's drop by a Via1
+set well_strips {}
+proc well_strip {} {
+    global y well_strips
+    lappend well_strips $y
+    skip 1.74
+}
+
+proc draw_well_strip {strip_y row} {
+    global well_taps
+    set xs [lsort -real $well_taps($row)]
+    set middle [expr {$strip_y + 0.87}]
+    bar [expr {[lindex $xs 0] - 0.18}] [expr {$middle - 0.25}] [expr {[lindex $xs end] + 0.18}] [expr {$middle + 0.25}] n
+    foreach x $xs {
+        via via1 $x $middle
+    }
 }
 
 # Resistors
@@ -338,6 +361,7 @@ proc draw_spines {ends} {
     global spine
     dict for {net span} $ends {
         lassign $span low high
+        set high [expr {max($high, $low + 0.6)}]
         set x $spine($net)
         rect m4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
         dict for {other other_span} $ends {
@@ -429,8 +453,9 @@ channel C.gate {REM_UP REM_DOWN VSS STOP_TAIL VSTOP PG DRAIN_REF CLAMP_BIAS PULL
 # Row D: input pair and the IB mirrors
 
 channel D.sd {VIN TAIL DRAIN_REF DRAIN_FB IB PULLUP_BIAS BLEED_BIAS SINK_BIAS STOP_DIODE}
+set well_base $y
+well_strip
 row D
-set well_base $row_base
 set x [tap n 0.7 TAIL]
 set x [mos pair pmos 5 1 18 $x]
 set x [tap n $x TAIL]
@@ -453,6 +478,7 @@ set upper_well_base $y
 # Row E: injection mirror, the down copy and the holds
 
 channel E.sd {VIN INJECT_BIAS INJECT_COPY COPY_DOWN REM_DOWN HOLD_DOWN_BIAS VETO_DN HOLD_UP_BIAS VETO_UP PG}
+well_strip
 row E
 set x [tap n 0.7 VIN]
 set x [mos inject pmos 2 4 20 $x]
@@ -468,6 +494,7 @@ channel E.gate {VIN INJECT_BIAS COPY_DOWN HOLD_DOWN_BIAS HOLD_UP_BIAS ENA}
 # Row F: pull-up mirror, boost and stop mirrors, replica
 
 channel F.sd {VIN REM_UP PULLUP_BIAS PG BOOST_UP_BIAS STOP_DIODE PULLUP_GATE CLAMP_BIAS VSTOP}
+well_strip
 row F
 set x [tap n 0.7 VIN]
 set x [mos pullup pmos 5 2 8 $x]
@@ -479,6 +506,9 @@ set x [tap n $x VIN]
 set well_right [expr {max($well_right, $x)}]
 rect nwell 0.08 $well_base [expr {$pair_right + 0.62}] $pair_top
 rect nwell $vin_left $well_base [expr {$well_right + 0.62}] $row_top
+foreach strip_y $well_strips row {D E F} {
+    draw_well_strip $strip_y $row
+}
 rect nwell 0.08 $upper_well_base [expr {$well_right + 0.62}] $row_top
 end_row
 channel F.gate {VIN PULLUP_BIAS PULLUP_GATE BOOST_UP_BIAS STOP_DIODE VSTOP}
@@ -694,7 +724,7 @@ draw_spines $spine_ends
 # Guard ring and substrate strips
 
 set right [expr {max($right, $x, $well_right + 0.62, 131.0)}]
-set ring_left -1.0
+set ring_left -1.2
 set ring_right [expr {$right + 1.2}]
 set ring_top [expr {$y + 1.0}]
 bar $ring_left 0 $ring_right 0.5
