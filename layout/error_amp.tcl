@@ -383,8 +383,7 @@ proc report_tracks {} {
 }
 
 # Floor plan, bottom to top: the poly resistors, three NMOS rows each over a substrate
-# strip, three PMOS rows in one VIN well, then the small capacitors and the two Miller
-# capacitors on top.
+# strip, and three PMOS rows in the VIN well. The capacitors are placed over them.
 
 set y 1.3
 
@@ -667,7 +666,7 @@ proc top_lead {net base} {
     via via5 $x [expr {$base - 1.81}] 0.31
     via via4 $x [expr {$base - 2.75}]
     lassign [dict get $spine_ends $net] low high
-    dict set spine_ends $net [list $low [expr {max($high, $base - 2.75)}]]
+    dict set spine_ends $net [list [expr {min($low, $base - 2.75)}] [expr {max($high, $base - 2.75)}]]
 }
 
 proc bottom_lead {net base} {
@@ -676,12 +675,14 @@ proc bottom_lead {net base} {
     rect m5 [expr {$x - 0.6}] [expr {$base - 1.6}] [expr {$x + 0.6}] [expr {$base + 0.3}]
     via via4 $x [expr {$base - 1.3}]
     lassign [dict get $spine_ends $net] low high
-    dict set spine_ends $net [list $low [expr {max($high, $base - 1.3)}]]
+    dict set spine_ends $net [list [expr {min($low, $base - 1.3)}] [expr {max($high, $base - 1.3)}]]
 }
 
-# small capacitors, with CHOLDUP stacked on CHOLDDOWN
-skip 4.0
-set cap_base $y
+# The capacitors lie over the rows, small ones over the resistors and NMOS rows and the
+# Miller pair over the PMOS rows, with CHOLDUP stacked on CHOLDDOWN. Metal4 is the
+# highest wiring under them.
+set device_top $y
+set cap_base 4.5
 set x [capacitor cpulldown 42 1.0 $cap_base]
 top_lead PULLUP_BIAS $cap_base
 bottom_lead PULLDOWN_GATE $cap_base
@@ -705,11 +706,9 @@ top_lead VETO_UP $upper_base
 rect m5 [expr {$inject_right - 0.5}] [expr {$cap_base + 5.0}] [expr {$hold_left + 0.5}] [expr {$cap_base + 15.0}]
 rect m5 [expr {$hold_left + 0.5}] [expr {$cap_base + 18.0}] [expr {$hold_left + 4.0}] [expr {$upper_base + 1.0}]
 set right [expr {max($hold_right, $x)}]
-set y [expr {$cap_base + 43.2}]
 
 # Miller capacitors, plates joined across the gap on Metal5 and TopMetal1
-skip 4.0
-set miller_base $y
+set miller_base [expr {$cap_base + 43.2 + 4.0}]
 set x [capacitor cmiller1 70 1.0 $miller_base]
 set miller_gap $x
 set x [capacitor cmiller2 70 [expr {$x + 2.0}] $miller_base]
@@ -717,7 +716,7 @@ rect m5 [expr {$miller_gap - 0.5}] [expr {$miller_base + 20.0}] [expr {$miller_g
 rect m6 [expr {$miller_gap - 1.5}] [expr {$miller_base + 20.0}] [expr {$miller_gap + 3.5}] [expr {$miller_base + 50.0}]
 top_lead PG $miller_base
 bottom_lead VOUT $miller_base
-set y [expr {$miller_base + 71.2}]
+set y [expr {max($miller_base + 71.2, $device_top)}]
 
 draw_spines $spine_ends
 
