@@ -514,11 +514,12 @@ channel F.gate {VIN PULLUP_BIAS PULLUP_GATE BOOST_UP_BIAS STOP_DIODE VSTOP}
 
 # Wiring by device
 
-# DIODEREF, CROSSREF, CROSSFB and DIODEFB share one diffusion. Drains alternate REF and
-# FB, the two sides mirror each other, and the end dummies are shorted to the drain beside
-# them, so that LVS drops them.
+# DIODEREF, CROSSREF, CROSSFB and DIODEFB share one diffusion, with drains alternating
+# REF and FB. Seven fingers a side cannot share drains in pairs, so each side has one
+# finger at an end, beside a dummy shorted to that drain (LVS drops it). The fingers are
+# chosen so that each matched pair's centroids lie within a quarter finger of each other.
 sd loads {DRAIN_REF DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB DRAIN_FB}
-gates loads {DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_FB}
+gates loads {DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_FB DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_FB DRAIN_REF DRAIN_FB}
 
 # MSUBTRACTUP, MSUBTRACTDOWN, MMIRROR and MSENSEDOWN copy the loads
 paired copies VSS {
