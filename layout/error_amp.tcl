@@ -383,7 +383,7 @@ proc report_tracks {} {
 }
 
 # Floor plan, bottom to top: the poly resistors, three NMOS rows each over a substrate
-# strip, and three PMOS rows in the VIN well. The capacitors are placed over them.
+# strip, and two PMOS rows in the VIN well. The capacitors are placed over them.
 
 set y 1.3
 
@@ -416,142 +416,151 @@ skip 0.6
 
 # Row A: first-stage loads and their copies
 
-channel A.sd {VSS DRAIN_REF DRAIN_FB PULLUP_BIAS REM_DOWN COPY_DOWN REM_UP}
+channel A.sd {VSS DRAIN_REF DRAIN_FB PULLUP_BIAS REM_UP COPY_DOWN REM_DOWN}
 strip
 row A
 set x [mos loads nmos 8 4 16 1.0]
-set x [mos copies nmos 4 4 20 [expr {$x + 1.0}]]
+set x [mos copies nmos 8 4 8 [expr {$x + 1.0}]]
+set x [mos subtracts nmos 8 4 5 [expr {$x + 0.6}]]
 end_row
-channel A.gate {VSS DRAIN_REF DRAIN_FB}
+channel A.gate {VSS DRAIN_REF DRAIN_FB PULLUP_BIAS COPY_DOWN REM_UP}
 
 # Row B: sink mirror, bleed mirror and the injection copy
 
-channel B.sd {VSS SINK_BIAS STOP_TAIL INJECT_BIAS VSTOP BLEED_BIAS VOUT INJECT_COPY PULLUP_BIAS}
+channel B.sd {VSS SINK_BIAS INJECT_BIAS STOP_TAIL VSTOP BLEED_BIAS INJECT_COPY PULLUP_BIAS VOUT}
 strip
 row B
-set x [mos sinks nmos 4 8 8 1.0]
+set x [mos sinks nmos 2 8 4 1.0]
+set x [mos stoptail nmos 4 8 4 [expr {$x + 0.6}]]
 set x [mos replicasink nmos 1 8 1 [expr {$x + 0.6}]]
-set x [mos bleeds nmos 4 2 27 [expr {$x + 0.6}]]
+set x [mos bleedmirror nmos 4 2 7 [expr {$x + 0.6}]]
+set x [mos bleed nmos 8 2 10 [expr {$x + 0.6}]]
 end_row
-channel B.gate {SINK_BIAS INJECT_BIAS BLEED_BIAS INJECT_COPY VSS}
+channel B.gate {SINK_BIAS BLEED_BIAS INJECT_COPY VSS}
 
 # Row C: remainders, stop pair, joining switches and the output pull-downs
 
-channel C.sd {VSS REM_UP BOOST_UP_BIAS HOLD_DOWN_BIAS PG HOLD_UP_BIAS REM_DOWN STOP_TAIL VIN STOP_DIODE PULLUP_GATE DRAIN_FB PULLDOWN_GATE CLAMP_BIAS}
+channel C.sd {VSS REM_UP REM_DOWN BOOST_UP_BIAS HOLD_DOWN_BIAS HOLD_UP_BIAS PG VIN STOP_TAIL STOP_DIODE PULLUP_GATE DRAIN_FB PULLDOWN_GATE CLAMP_BIAS}
 strip
 row C
-set x [mos remainders nmos 1 1 24 1.0]
-set x [mos stoppair nmos 2 1 10 [expr {$x + 0.6}]]
+set x [mos remainders nmos 1 1 2 1.0]
+set x [mos upsense nmos 4 1 2 [expr {$x + 0.6}]]
+set x [mos holdupsense nmos 4 1 1 [expr {$x + 0.6}]]
+set x [mos boostdown nmos 2.665 1 3 [expr {$x + 0.6}]]
+set x [mos stoppair nmos 4 1 6 [expr {$x + 0.6}]]
 set x [mos joinlow nmos 2 0.45 2 [expr {$x + 0.6}]]
 set x [mos clampdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos clampsink nmos 10 0.5 6 [expr {$x + 0.6}]]
 set x [mos pulldown nmos 8 16 4 [expr {$x + 0.6}]]
 end_row
-channel C.gate {REM_UP REM_DOWN VSS STOP_TAIL VSTOP PG DRAIN_REF CLAMP_BIAS PULLDOWN_GATE}
+channel C.gate {REM_UP REM_DOWN VIN VSTOP PG DRAIN_REF CLAMP_BIAS PULLDOWN_GATE}
 
-# Row D: input pair and the IB mirrors
+# Row D: input pair, IB mirrors, pull-up, boost and stop devices
 
-channel D.sd {VIN TAIL DRAIN_REF DRAIN_FB IB PULLUP_BIAS BLEED_BIAS SINK_BIAS STOP_DIODE}
+channel D.sd {VIN TAIL DRAIN_REF DRAIN_FB IB PULLUP_BIAS BLEED_BIAS SINK_BIAS STOP_DIODE REM_UP PG PULLUP_GATE BOOST_UP_BIAS VSTOP}
 set well_base $y
 well_strip
 row D
 set x [tap n 0.7 TAIL]
-set x [mos pair pmos 5 1 18 $x]
+set x [mos pair pmos 10 1 10 $x]
 set x [tap n $x TAIL]
 set pair_right $x
 set x [tap n [expr {$x + 3.0}] VIN]
 set vin_left [expr {$x - 0.98}]
-set x [mos ibmirror pmos 4 2 18 $x]
+set x [mos ibmirror pmos 8 2 8 $x]
+set x [mos ibmirror2 pmos 8 2 4 $x]
 set x [tap n $x VIN]
 set x [mos sinkreference pmos 2 4 1 $x]
 set x [mos stopoffset pmos 2 2 1 $x]
 set x [tap n $x VIN]
+set x [mos pullmirror pmos 10 2 2 $x]
+set x [mos pullup pmos 10 2 1 $x]
+set x [tap n $x VIN]
+set x [mos boostup pmos 10 0.5 2 $x]
+set x [mos stopgates pmos 16 0.5 2 $x]
+set x [tap n $x VIN]
+set x [mos replica pmos 10 0.45 4 $x]
+set x [tap n $x VIN]
 set well_right $x
 end_row
 set pair_top $y
-channel D.gate {TAIL VREF FB VIN IB}
+channel D.gate {TAIL VREF FB IB PULLUP_BIAS BLEED_BIAS PULLUP_GATE BOOST_UP_BIAS STOP_DIODE VSTOP}
 
 # the input pair sits in its own well on TAIL, its body in the schematic
 set upper_well_base $y
 
-# Row E: injection mirror, the down copy and the holds
+# Row E: injection mirror, the down copy, the holds and the small diodes
 
-channel E.sd {VIN INJECT_BIAS INJECT_COPY COPY_DOWN REM_DOWN HOLD_DOWN_BIAS VETO_DN HOLD_UP_BIAS VETO_UP PG}
+channel E.sd {VIN INJECT_BIAS INJECT_COPY COPY_DOWN REM_DOWN VETO_DN VETO_UP HOLD_DOWN_BIAS HOLD_UP_BIAS PG BOOST_UP_BIAS STOP_DIODE CLAMP_BIAS}
 well_strip
 row E
 set x [tap n 0.7 VIN]
 set x [mos inject pmos 2 4 20 $x]
 set x [tap n $x VIN]
-set x [mos copydown pmos 1 1 22 $x]
+set x [mos copydown pmos 4 1 2 $x]
+set x [mos holds pmos 4 1 2 $x]
+set x [mos holddiodes pmos 2 1 2 $x]
 set x [tap n $x VIN]
 set x [mos clamp pmos 2 0.45 1 $x]
-set x [tap n $x VIN]
-set well_right [expr {max($well_right, $x)}]
-end_row
-channel E.gate {VIN INJECT_BIAS COPY_DOWN HOLD_DOWN_BIAS HOLD_UP_BIAS ENA}
-
-# Row F: pull-up mirror, boost and stop mirrors, replica
-
-channel F.sd {VIN REM_UP PULLUP_BIAS PG BOOST_UP_BIAS STOP_DIODE PULLUP_GATE CLAMP_BIAS VSTOP}
-well_strip
-row F
-set x [tap n 0.7 VIN]
-set x [mos pullup pmos 5 2 8 $x]
-set x [tap n $x VIN]
-set x [mos boosts pmos 1 0.5 62 $x]
-set x [tap n $x VIN]
-set x [mos replica pmos 10 0.45 4 $x]
+set x [mos stopdiodes pmos 2 0.5 2 $x]
+set x [mos clampmirror pmos 4 0.5 1 $x]
 set x [tap n $x VIN]
 set well_right [expr {max($well_right, $x)}]
 rect nwell 0.08 $well_base [expr {$pair_right + 0.62}] $pair_top
 rect nwell $vin_left $well_base [expr {$well_right + 0.62}] $row_top
-foreach strip_y $well_strips row {D E F} {
+rect nwell 0.08 $upper_well_base [expr {$well_right + 0.62}] $row_top
+foreach strip_y $well_strips row {D E} {
     draw_well_strip $strip_y $row
 }
-rect nwell 0.08 $upper_well_base [expr {$well_right + 0.62}] $row_top
 end_row
-channel F.gate {VIN PULLUP_BIAS PULLUP_GATE BOOST_UP_BIAS STOP_DIODE VSTOP}
+channel E.gate {VIN INJECT_BIAS COPY_DOWN HOLD_DOWN_BIAS HOLD_UP_BIAS ENA BOOST_UP_BIAS STOP_DIODE}
 
 # Wiring by device
 
+# Every finger keeps the width of its schematic device, so fingers of different widths
+# are separate cells. Where a side has an odd number of fingers, it takes the end of a
+# diffusion, beside a dummy shorted to its drain, which LVS drops.
+
 # DIODEREF, CROSSREF, CROSSFB and DIODEFB share one diffusion, with drains alternating
-# REF and FB. Seven fingers a side cannot share drains in pairs, so each side has one
-# finger at an end, beside a dummy shorted to that drain (LVS drops it). The fingers are
-# chosen so that each matched pair's centroids lie within a quarter finger of each other.
+# REF and FB. The fingers are chosen so that each matched pair's centroids lie within a
+# quarter finger of each other.
 sd loads {DRAIN_REF DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB DRAIN_FB}
 gates loads {DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_FB DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_FB DRAIN_REF DRAIN_FB}
 
-# MSUBTRACTUP, MSUBTRACTDOWN, MMIRROR and MSENSEDOWN copy the loads
-paired copies VSS {
-    {REM_UP DRAIN_FB} {REM_DOWN DRAIN_REF} {REM_UP DRAIN_FB} {PULLUP_BIAS DRAIN_REF} {REM_UP DRAIN_FB}
-    {COPY_DOWN DRAIN_FB} {REM_UP DRAIN_FB} {REM_DOWN DRAIN_REF} {REM_UP DRAIN_FB}
-}
+# MMIRROR, four fingers of MSUBTRACTUP and MSENSEDOWN, then the fifth finger of
+# MSUBTRACTUP and MSUBTRACTDOWN
+sd copies {PULLUP_BIAS PULLUP_BIAS VSS REM_UP VSS REM_UP VSS COPY_DOWN COPY_DOWN}
+gates copies {PULLUP_BIAS DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB COPY_DOWN}
+sd subtracts {REM_UP REM_UP VSS REM_DOWN VSS VSS}
+gates subtracts {REM_UP DRAIN_FB DRAIN_REF DRAIN_REF VSS}
 
-# MSINKDIODE, MSTOPTAIL and MINJECTSINK; each end dummy is shorted to the drain beside it
-sd sinks {SINK_BIAS SINK_BIAS VSS STOP_TAIL VSS STOP_TAIL VSS INJECT_BIAS INJECT_BIAS}
-gates sinks {SINK_BIAS SINK_BIAS SINK_BIAS SINK_BIAS SINK_BIAS SINK_BIAS SINK_BIAS INJECT_BIAS}
+# MSINKDIODE beside MINJECTSINK, MSTOPTAIL and MREPLICASINK
+sd sinks {VSS SINK_BIAS VSS INJECT_BIAS VSS}
+gates sinks SINK_BIAS
+sd stoptail {VSS STOP_TAIL VSS STOP_TAIL VSS}
+gates stoptail SINK_BIAS
 sd replicasink {VSTOP VSS}
 gates replicasink SINK_BIAS
 
-# MBLEEDDIODE, MBLEED, MINJECTCOPYDIODE and MINJECTMIRROR
-set stripes {BLEED_BIAS BLEED_BIAS VSS}
-set fingers {BLEED_BIAS BLEED_BIAS}
-for {set k 0} {$k < 10} {incr k} {
-    lappend stripes VOUT VSS
-    lappend fingers BLEED_BIAS BLEED_BIAS
-}
-lappend stripes INJECT_COPY VSS PULLUP_BIAS VSS VSS
-lappend fingers INJECT_COPY INJECT_COPY INJECT_COPY INJECT_COPY VSS
-sd bleeds $stripes
-gates bleeds $fingers
+# MBLEEDDIODE, MINJECTCOPYDIODE and MINJECTMIRROR, then MBLEED
+sd bleedmirror {BLEED_BIAS BLEED_BIAS VSS INJECT_COPY VSS PULLUP_BIAS VSS VSS}
+gates bleedmirror {BLEED_BIAS BLEED_BIAS INJECT_COPY INJECT_COPY INJECT_COPY INJECT_COPY VSS}
+sd bleed [concat [lrepeat 5 VSS VOUT] VSS]
+gates bleed BLEED_BIAS
 
-# MREMUPDIODE with MBOOSTUPMIRROR and MHOLDDOWNSENSE, then MBOOSTDOWN and MHOLDUPSENSE
-# with MREMDOWNDIODE at the far end
-sd remainders {REM_UP REM_UP VSS BOOST_UP_BIAS VSS HOLD_DOWN_BIAS VSS BOOST_UP_BIAS VSS HOLD_DOWN_BIAS VSS PG VSS HOLD_UP_BIAS VSS PG VSS PG VSS HOLD_UP_BIAS VSS PG VSS REM_DOWN REM_DOWN}
-gates remainders [concat [lrepeat 10 REM_UP] [lrepeat 14 REM_DOWN]]
+# MREMUPDIODE and MREMDOWNDIODE, MBOOSTUPMIRROR and MHOLDDOWNSENSE, MHOLDUPSENSE, MBOOSTDOWN
+sd remainders {REM_UP VSS REM_DOWN}
+gates remainders {REM_UP REM_DOWN}
+sd upsense {BOOST_UP_BIAS VSS HOLD_DOWN_BIAS}
+gates upsense REM_UP
+sd holdupsense {HOLD_UP_BIAS VSS}
+gates holdupsense REM_DOWN
+sd boostdown {VSS PG VSS PG}
+gates boostdown REM_DOWN
 
-# MSTOPREF and MSTOPPG as ABBA
-paired stoppair STOP_TAIL {{VIN VSTOP} {STOP_DIODE PG} {STOP_DIODE PG} {VIN VSTOP}}
+# MSTOPREF (A) and MSTOPPG (B) as ABBA, dummies shorted to VIN
+sd stoppair {VIN VIN STOP_TAIL STOP_DIODE STOP_TAIL VIN VIN}
+gates stoppair {VIN VSTOP PG PG VSTOP VIN}
 
 sd joinlow {PULLUP_GATE DRAIN_FB PULLDOWN_GATE}
 gates joinlow DRAIN_REF
@@ -562,48 +571,50 @@ gates clampsink CLAMP_BIAS
 sd pulldown {VSS PG VSS PG VSS}
 gates pulldown PULLDOWN_GATE
 
-# MINREF (A) and MINFB (B) as ABBAABBA, dummies shorted to TAIL
-paired pair TAIL {
-    {DRAIN_REF VREF} {DRAIN_FB FB} {DRAIN_FB FB} {DRAIN_REF VREF}
-    {DRAIN_REF VREF} {DRAIN_FB FB} {DRAIN_FB FB} {DRAIN_REF VREF}
-}
+# MINREF (A) and MINFB (B) as ABBA in pairs of fingers, dummies shorted to TAIL
+paired pair TAIL {{DRAIN_REF VREF} {DRAIN_FB FB} {DRAIN_FB FB} {DRAIN_REF VREF}}
 
-# MBIAS in the middle of MTAIL, MINJECTRETURN and MBLEEDSOURCE
-paired ibmirror VIN {
-    {TAIL IB} {PULLUP_BIAS IB} {TAIL IB} {TAIL IB} {IB IB}
-    {TAIL IB} {BLEED_BIAS IB} {TAIL IB}
-}
+# MBIAS, four fingers of MTAIL and MINJECTRETURN, then the fifth finger of MTAIL and
+# MBLEEDSOURCE
+sd ibmirror {IB IB VIN TAIL VIN TAIL VIN PULLUP_BIAS PULLUP_BIAS}
+gates ibmirror {IB IB IB IB IB IB IB PULLUP_BIAS}
+sd ibmirror2 {TAIL TAIL VIN BLEED_BIAS BLEED_BIAS}
+gates ibmirror2 {TAIL IB IB BLEED_BIAS}
 sd sinkreference {SINK_BIAS VIN}
 gates sinkreference IB
 sd stopoffset {STOP_DIODE VIN}
 gates stopoffset IB
 
+# MCOPYUP and MPULLUPDIODE, MPULLUP, MBOOSTUP, then MSTOPGATE and MSTOPBOOST
+sd pullmirror {REM_UP VIN PULLUP_BIAS}
+gates pullmirror PULLUP_BIAS
+sd pullup {PG VIN}
+gates pullup PULLUP_GATE
+sd boostup {VIN PG VIN}
+gates boostup BOOST_UP_BIAS
+sd stopgates {PULLUP_GATE VIN BOOST_UP_BIAS}
+gates stopgates STOP_DIODE
+sd replica {VIN VSTOP VIN VSTOP VIN}
+gates replica VSTOP
+
 # MINJECTDIODE in the middle of MINJECT
 paired inject VIN [concat [lrepeat 4 {INJECT_COPY INJECT_BIAS}] {{INJECT_BIAS INJECT_BIAS}} [lrepeat 4 {INJECT_COPY INJECT_BIAS}]]
 
-# MCOPYDOWNDIODE with MCOPYDOWN, then the two holds
-paired copydown VIN {
-    {COPY_DOWN COPY_DOWN} {REM_DOWN COPY_DOWN} {REM_DOWN COPY_DOWN} {COPY_DOWN COPY_DOWN}
-    {VETO_DN HOLD_DOWN_BIAS} {HOLD_DOWN_BIAS HOLD_DOWN_BIAS} {VETO_DN HOLD_DOWN_BIAS}
-    {VETO_UP HOLD_UP_BIAS} {HOLD_UP_BIAS HOLD_UP_BIAS} {VETO_UP HOLD_UP_BIAS}
-}
+# MCOPYDOWNDIODE and MCOPYDOWN, MHOLDDOWN and MHOLDUP, then their diodes
+sd copydown {COPY_DOWN VIN REM_DOWN}
+gates copydown COPY_DOWN
+sd holds {VETO_DN VIN VETO_UP}
+gates holds {HOLD_DOWN_BIAS HOLD_UP_BIAS}
+sd holddiodes {HOLD_DOWN_BIAS VIN HOLD_UP_BIAS}
+gates holddiodes {HOLD_DOWN_BIAS HOLD_UP_BIAS}
 sd clamp {PG VIN}
 gates clamp ENA
 
-# MCOPYUP and MPULLUP either side of MPULLUPDIODE
-paired pullup VIN {{REM_UP PULLUP_BIAS} {PULLUP_BIAS PULLUP_BIAS} {PG PULLUP_GATE}}
-
-# MBOOSTUPDIODE in the middle of MBOOSTUP, then MSTOPDIODE in the middle of MSTOPGATE,
-# MSTOPBOOST and MCLAMPMIRROR
-set boost_up {BOOST_UP_BIAS STOP_DIODE}
-set stop_gate {PULLUP_GATE STOP_DIODE}
-set clamp_mirror {CLAMP_BIAS STOP_DIODE}
-paired boosts VIN [concat \
-    [lrepeat 5 {PG BOOST_UP_BIAS}] {{BOOST_UP_BIAS BOOST_UP_BIAS}} [lrepeat 5 {PG BOOST_UP_BIAS}] \
-    [lrepeat 4 $stop_gate $boost_up] [list $clamp_mirror {STOP_DIODE STOP_DIODE} $clamp_mirror] \
-    [lrepeat 4 $boost_up $stop_gate]]
-sd replica {VIN VSTOP VIN VSTOP VIN}
-gates replica VSTOP
+# MBOOSTUPDIODE and MSTOPDIODE, MCLAMPMIRROR
+sd stopdiodes {BOOST_UP_BIAS VIN STOP_DIODE}
+gates stopdiodes {BOOST_UP_BIAS STOP_DIODE}
+sd clampmirror {CLAMP_BIAS VIN}
+gates clampmirror STOP_DIODE
 
 # Spines
 
