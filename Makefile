@@ -56,9 +56,10 @@ build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py | build/python-packages.sta
 rules: $(GDS) python-packages
 	$(PYTHON) layout/rules.py $(GDS)
 
-# layout picture for the docs, from the built GDS
-picture: build/gds/gain_stage.gds
+# layout pictures for the docs, from the built GDS
+picture: build/gds/gain_stage.gds build/gds/error_amp.gds
 	$(PYTHON) doc/layout_picture.py build/gds/gain_stage.gds doc/layout_gain_stage.png
+	$(PYTHON) doc/layout_picture.py build/gds/error_amp.gds doc/layout_error_amp.png --script layout/error_amp.tcl
 
 netlist/pass_array.spice: netlist/make_pass_array.py
 	$(PYTHON) netlist/make_pass_array.py $@

@@ -8,7 +8,7 @@ select clear
 
 # The wiring follows gain_stage.tcl. Source and drain stripes drop on M2 to the M3 tracks
 # of the channel below their row, gates rise to the channel above, and nets that leave a
-# channel climb through an M4 spine. Ratioed devices are drawn as fingers of one generator
+# channel climb through an M4 spine. Matched devices of one finger width share a generator
 # cell, with the net of every stripe and gate listed, so LVS sees parallel fingers.
 
 set pitch 0.56
@@ -734,7 +734,7 @@ draw_spines $spine_ends
 
 # Guard ring and substrate strips
 
-set right [expr {max($right, $x, $well_right + 0.62, 131.0)}]
+set right [expr {max($right, $x, $well_right + 0.62)}]
 set ring_left -1.2
 set ring_right [expr {$right + 1.2}]
 set ring_top [expr {$y + 1.0}]

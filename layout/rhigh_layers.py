@@ -15,7 +15,11 @@ def main(argv):
         return 2
     path = argv[1]
     layout = db.Layout()
-    layout.read(path)
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        print(f"error: {path}: cannot be read: {error}", file=sys.stderr)
+        return 2
     resistor = layout.find_layer(*POLY_RESISTOR)
     psd = layout.find_layer(*PSD)
     count = 0
