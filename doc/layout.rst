@@ -1,8 +1,8 @@
 Layout
 ======
 
-The gain stage is the first drawn cell. ``layout/gain_stage.tcl`` draws it in Magic, in one batch
-run, from the kit's own generators: every transistor is an ``sg13g2::sg13_hv_nmos`` or
+The gain stage and the error amplifier are drawn. The gain stage came first, and
+``layout/gain_stage.tcl`` draws it in Magic, in one batch run, from the kit's own generators: every transistor is an ``sg13g2::sg13_hv_nmos`` or
 ``sg13_hv_pmos`` instance and both coupling capacitors are ``sg13g2::cap_cmim`` instances. The script
 adds only wiring, taps, wells, the guard ring and the port labels. ``make layout`` runs it and writes
 ``build/gds/gain_stage.gds``, with the ``.mag`` files in ``build/mag/`` and Magic's log beside them.
@@ -90,6 +90,13 @@ The Magic generators give two kinds of output that the kit's DRC deck refuses, s
   gate is wired on its own instead.
 - The contacts of a 0.3 um wide device are below the minimum Metal1 and Metal2 areas. The script
   widens each one downwards, away from its gate contact.
+- The cap_cmim generator clamps w and l to 30 um. ``layout/error_amp.tcl`` raises its ``wmax`` and
+  ``lmax`` to 75 um for the 70 um Miller capacitors, which the kit's DRC deck accepts.
+- Magic writes rhigh without the nSD and EXTBlock layers, and without them the resistor is no device
+  to the extraction. After every Magic run, ``make layout`` copies each rhigh cell's pSD shape (its
+  poly grown by 0.18 um) onto both layers with ``layout/rhigh_layers.py``.
+- A snake rhigh from the generator extracted with both ends on one net and a wrong length, so the
+  long resistors are straight segments in series, which LVS merges.
 
 Results
 -------
@@ -127,6 +134,120 @@ extracted run's deck with its wiring capacitors deleted, run in ngspice outside 
 30.0 MHz, so the wiring alone takes about 28% of the bandwidth. Deleting only the wiring on OUTP and
 OUTN gave 27.3 MHz. The gain stage's share of the estimated wire loads in the schematic view is 5 fF
 on each output.
+
+Error amplifier
+---------------
+
+``layout/error_amp.tcl`` draws the error amplifier with the same rows, channels and spines as the
+gain stage. ``make layout`` writes ``build/gds/error_amp.gds``. The cell is 162.9 um by 128.2 um
+(20,887 um2 including the thick-oxide marker). A first draft with the capacitors in a band of their
+own above the rows took 40,196 um2.
+
+.. figure:: layout_error_amp.png
+   :width: 80%
+
+   error_amp as built from ``layout/error_amp.tcl`` of commit da144aa, drawn by ``make picture``
+   (``doc/layout_picture.py``) from ``build/gds/error_amp.gds``. The PNG carries the same note.
+
+From the bottom, the four rhigh resistors lie as six horizontal lines, with RHOLDDOWN and RHOLDUP
+each in two segments joined at their right ends. Above them are three NMOS rows, each over a P+
+strip that joins the guard ring: the loads and their copies, then the sink, bleed and injection
+mirrors, then the remainder mirrors, the stop pair, the joining switches, the clamp and MPULLDOWN.
+Two PMOS rows follow, each over an N+ strip tied to VIN: the input pair with the IB mirrors and the
+pull-up, boost and stop devices, then the injection mirror, the down copy, the holds and the small
+diodes. The input pair has its own N-well on TAIL, which is its body in the schematic.
+
+The eight capacitors are placed over the rows, so nothing above Metal4 is used under them. The small
+ones cover the resistors and the NMOS rows, with CHOLDUP stacked on CHOLDDOWN, and the two Miller
+capacitors cover the PMOS rows. The bottom plates (Metal5) face the wiring. The three VSS plates and
+the two VOUT plates are joined on Metal5, and the two Miller top plates (PG) on TopMetal1, so that
+each joined group needs one lead.
+
+Every finger keeps the width of its schematic device. A first draft that drew each mirror in one
+finger width (1 um fingers for MBOOSTUP and MSTOPGATE, for example) matched in LVS, because LVS
+compares only the total width, but its extracted step response moved far from the schematic's: the
+PG slew up rose by 58% and the settled PG high level by 0.29 V at fast_cold. Devices of one finger
+width and length share a diffusion, and those of different widths sit side by side.
+
+The matched groups are drawn as follows.
+
+- MINREF and MINFB are four fingers each of 10 um by 1 um, as ABBA units of two fingers around a
+  shared drain, with a dummy shorted to TAIL at each end. The row is one line, so the two devices
+  share a centroid in x only.
+- DIODEREF, CROSSREF, CROSSFB and DIODEFB share one diffusion of fingers of 8 um by 4 um, with the
+  drains alternating DRAIN_REF and DRAIN_FB. Seven fingers a side cannot pair up around shared
+  drains, so each side has one finger at an end, beside a dummy shorted to that drain. The fingers
+  are assigned so that the centroids of DIODEREF and DIODEFB are a quarter of a finger pitch
+  (1.1 um) apart and those of CROSSREF and CROSSFB coincide.
+- MMIRROR, MSUBTRACTUP, MSENSEDOWN and MSUBTRACTDOWN copy the loads in the same row with fingers of
+  the same size. MMIRROR and MSENSEDOWN take the ends of four MSUBTRACTUP fingers, and the fifth
+  MSUBTRACTUP finger sits beside MSUBTRACTDOWN.
+- MBIAS and MINJECTRETURN take the ends of four MTAIL fingers, and the fifth MTAIL finger shares a
+  second diffusion with MBLEEDSOURCE. MINJECTDIODE is centred in the 16 fingers of MINJECT, with a
+  dummy on VIN at each end.
+- MSTOPREF and MSTOPPG are ABBA single fingers, with dummies on VIN.
+
+Every LVS dummy has its gate, source and drain on one net, so that LVS drops it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck
+     - no violation (antennas and density not run)
+   * - LVS, Magic and netgen
+     - 77 devices and 30 nets match
+   * - Wiring capacitance (Magic, capacitance only)
+     - 1832 fF in all, 142.6 fF on PG and 310.1 fF on VOUT
+   * - LU.b and wide-metal spacing, ``layout/rules.py``
+     - no violation
+   * - pg_low on the extracted error amplifier with the pass array's schematic
+     - 0.2 nV (slow_cold) to 0.44 mV (fast_hot), limit 0.15 V, no mismatch samples
+
+The checks come from ``signoff run signoff/error_amp.toml`` on commit da144aa (15 s of wall time on
+the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps
+100 mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
+(``bench/error_amp_step.sp``) loads PG with the pass array, which stays schematic, so signoff reports
+the figure as met on the schematic and leaves the row open.
+
+The step bench run on the extracted cell (``signoff sim signoff/error_amp.toml error_amp_step``) and
+on the schematic (``signoff sim signoff/crossldo.toml error_amp_step``) agrees within 5% at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PG slew up (V/us), schematic / extracted
+     - PG slew down (V/us), schematic / extracted
+     - PG high (V), both
+     - Peak VIN current (uA), schematic / extracted
+   * - tt
+     - 5.76 / 5.53
+     - 0.589 / 0.580
+     - 1.440
+     - 195 / 189
+   * - slow_cold
+     - 3.72 / 3.68
+     - 0.430 / 0.417
+     - 0.962
+     - 145 / 142
+   * - slow_hot
+     - 4.15 / 4.02
+     - 0.578 / 0.578
+     - 1.260
+     - 151 / 151
+   * - fast_cold
+     - 6.86 / 6.58
+     - 0.540 / 0.531
+     - 1.622
+     - 224 / 219
+   * - fast_hot
+     - 5.89 / 5.75
+     - 0.716 / 0.713
+     - 1.885
+     - 196 / 191
 
 Own rule checks
 ---------------

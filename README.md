@@ -75,8 +75,9 @@ make test      # netlists, draws the layout, runs the tests and the rule checks,
 ```
 
 `make review` runs the design-review benches (about 5 minutes on 8 cores) and keeps their output in
-`build/review/`. `make layout` draws the gain stage into `build/gds/`, `make rules` runs the project's own LU.b and
-wide-metal spacing checks on it, and `make picture` redraws `doc/layout_gain_stage.png`.
+`build/review/`. `make layout` draws the gain stage and the error amplifier into `build/gds/`, `make rules` runs the
+project's own LU.b and wide-metal spacing checks on them, and `make picture` redraws `doc/layout_gain_stage.png` and
+`doc/layout_error_amp.png`.
 
 | Tool | Version used | Where |
 |---|---|---|
