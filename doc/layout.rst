@@ -2,10 +2,11 @@ Layout
 ======
 
 The gain stage and the error amplifier are drawn. The gain stage came first, and
-``layout/gain_stage.tcl`` draws it in Magic, in one batch run, from the kit's own generators: every transistor is an ``sg13g2::sg13_hv_nmos`` or
-``sg13_hv_pmos`` instance and both coupling capacitors are ``sg13g2::cap_cmim`` instances. The script
-adds only wiring, taps, wells, the guard ring and the port labels. ``make layout`` runs it and writes
-``build/gds/gain_stage.gds``, with the ``.mag`` files in ``build/mag/`` and Magic's log beside them.
+``layout/gain_stage.tcl`` draws it in Magic, in one batch run, from the kit's own generators: every
+transistor is an ``sg13g2::sg13_hv_nmos`` or ``sg13_hv_pmos`` instance and both coupling capacitors
+are ``sg13g2::cap_cmim`` instances. The script adds only wiring, taps, wells, the guard ring and the
+port labels. ``make layout`` runs it and writes ``build/gds/gain_stage.gds``, with the ``.mag``
+files in ``build/mag/`` and Magic's log beside them.
 
 .. figure:: layout_gain_stage.png
    :width: 60%
@@ -84,7 +85,7 @@ its long devices.
 Generator traps
 ---------------
 
-The Magic generators give two kinds of output that the kit's DRC deck refuses, so the script avoids them.
+The Magic generators have these traps, and the scripts work around them.
 
 - Joined gates (``conn_gates 1``) put their Metal2 bar 0.15 um from the drain stripes. Each finger's
   gate is wired on its own instead.
@@ -174,11 +175,11 @@ The matched groups are drawn as follows.
 - MINREF and MINFB are four fingers each of 10 um by 1 um, as ABBA units of two fingers around a
   shared drain, with a dummy shorted to TAIL at each end. The row is one line, so the two devices
   share a centroid in x only.
-- DIODEREF, CROSSREF, CROSSFB and DIODEFB share one diffusion of fingers of 8 um by 4 um, with the
-  drains alternating DRAIN_REF and DRAIN_FB. Seven fingers a side cannot pair up around shared
+- MDIODEREF, MCROSSREF, MCROSSFB and MDIODEFB share one diffusion of fingers of 8 um by 4 um, with
+  the drains alternating DRAIN_REF and DRAIN_FB. Seven fingers a side cannot pair up around shared
   drains, so each side has one finger at an end, beside a dummy shorted to that drain. The fingers
-  are assigned so that the centroids of DIODEREF and DIODEFB are a quarter of a finger pitch
-  (1.1 um) apart and those of CROSSREF and CROSSFB coincide.
+  are assigned so that the centroids of MDIODEREF and MDIODEFB are a quarter of a finger pitch
+  (1.1 um) apart and those of MCROSSREF and MCROSSFB coincide.
 - MMIRROR, MSUBTRACTUP, MSENSEDOWN and MSUBTRACTDOWN copy the loads in the same row with fingers of
   the same size. MMIRROR and MSENSEDOWN take the ends of four MSUBTRACTUP fingers, and the fifth
   MSUBTRACTUP finger sits beside MSUBTRACTDOWN.
@@ -187,7 +188,7 @@ The matched groups are drawn as follows.
   dummy on VIN at each end.
 - MSTOPREF and MSTOPPG are ABBA single fingers, with dummies on VIN.
 
-Every LVS dummy has its gate, source and drain on one net, so that LVS drops it.
+Every dummy has its gate, source and drain on one net, so that LVS drops it.
 
 .. list-table::
    :header-rows: 1
@@ -206,10 +207,10 @@ Every LVS dummy has its gate, source and drain on one net, so that LVS drops it.
      - 0.2 nV (slow_cold) to 0.44 mV (fast_hot), limit 0.15 V, no mismatch samples
 
 The checks come from ``signoff run signoff/error_amp.toml`` on commit da144aa (15 s of wall time on
-the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps
-100 mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
-(``bench/error_amp_step.sp``) loads PG with the pass array, which stays schematic, so signoff reports
-the figure as met on the schematic and leaves the row open.
+the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps 100
+mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
+(``bench/error_amp_step.sp``) loads PG with the pass array, which stays schematic, so signoff
+reports the figure as met on the schematic and leaves the row open.
 
 The step bench run on the extracted cell (``signoff sim signoff/error_amp.toml error_amp_step``) and
 on the schematic (``signoff sim signoff/crossldo.toml error_amp_step``) agrees within 5% at every

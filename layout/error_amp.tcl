@@ -521,7 +521,7 @@ channel E.gate {VIN INJECT_BIAS COPY_DOWN HOLD_DOWN_BIAS HOLD_UP_BIAS ENA BOOST_
 # are separate cells. Where a side has an odd number of fingers, it takes the end of a
 # diffusion, beside a dummy shorted to its drain, which LVS drops.
 
-# DIODEREF, CROSSREF, CROSSFB and DIODEFB share one diffusion, with drains alternating
+# MDIODEREF, MCROSSREF, MCROSSFB and MDIODEFB share one diffusion, with drains alternating
 # REF and FB. The fingers are chosen so that each matched pair's centroids lie within a
 # quarter finger of each other.
 sd loads {DRAIN_REF DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB DRAIN_FB}
