@@ -147,7 +147,7 @@ own above the rows took 40,196 um2.
 .. figure:: layout_error_amp.png
    :width: 80%
 
-   error_amp as built from ``layout/error_amp.tcl`` of commit da144aa, drawn by ``make picture``
+   error_amp as built from ``layout/error_amp.tcl`` of commit ae907f3, drawn by ``make picture``
    (``doc/layout_picture.py``) from ``build/gds/error_amp.gds``. The PNG carries the same note.
 
 From the bottom, the four rhigh resistors lie as six horizontal lines, with RHOLDDOWN and RHOLDUP
@@ -206,7 +206,7 @@ Every dummy has its gate, source and drain on one net, so that LVS drops it.
    * - pg_low on the extracted error amplifier with the pass array's schematic
      - 0.2 nV (slow_cold) to 0.44 mV (fast_hot), limit 0.15 V, no mismatch samples
 
-The checks come from ``signoff run signoff/error_amp.toml`` on commit da144aa (15 s of wall time on
+The checks come from ``signoff run signoff/error_amp.toml`` on commit c0f7e3d (28 s of wall time on
 the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps 100
 mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
 (``bench/error_amp_step.sp``) loads PG with the pass array, which stays schematic, so signoff
