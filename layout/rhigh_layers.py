@@ -36,7 +36,8 @@ def main(argv):
             for target in targets:
                 cell.shapes(target).insert(cell.shapes(psd))
             count += 1
-    layout.write(path)
+    if count:
+        layout.write(path)
     print(f"{path}: nSD and EXTBlock added to {count} rhigh cells")
     return 0
 

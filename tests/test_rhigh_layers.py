@@ -61,10 +61,10 @@ def test_cell_without_psd_fails(tmp_path):
 def test_layout_without_rhigh_is_unchanged(tmp_path):
     path = tmp_path / "plain.gds"
     write(path, [(PSD, (0.0, 0.0, 1.0, 1.0))])
+    before = path.read_bytes()
     result = run_script(path)
     assert result.returncode == 0, result.stderr
-    assert boxes(path, NSD) == []
-    assert boxes(path, EXTBLOCK) == []
+    assert path.read_bytes() == before
 
 
 def test_missing_file_fails(tmp_path):
