@@ -433,10 +433,11 @@ row B
 set x [mos sinks nmos 2 8 4 1.0]
 set x [mos stoptail nmos 4 8 4 [expr {$x + 0.6}]]
 set x [mos replicasink nmos 1 8 1 [expr {$x + 0.6}]]
-set x [mos bleedmirror nmos 4 2 7 [expr {$x + 0.6}]]
+set x [mos copymirror nmos 4 2 4 [expr {$x + 0.6}]]
+set x [mos bleeddiode nmos 4 2 1 [expr {$x + 0.6}]]
 set x [mos bleed nmos 8 2 10 [expr {$x + 0.6}]]
 end_row
-channel B.gate {SINK_BIAS BLEED_BIAS INJECT_COPY VSS}
+channel B.gate {SINK_BIAS BLEED_BIAS INJECT_COPY}
 
 # Row C: remainders, stop pair, joining switches and the output pull-downs
 
@@ -534,17 +535,19 @@ gates copies {PULLUP_BIAS DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB
 sd subtracts {REM_UP REM_UP VSS REM_DOWN VSS VSS}
 gates subtracts {REM_UP DRAIN_FB DRAIN_REF DRAIN_REF VSS}
 
-# MSINKDIODE beside MINJECTSINK, MSTOPTAIL and MREPLICASINK
-sd sinks {VSS SINK_BIAS VSS INJECT_BIAS VSS}
+# MSINKDIODE (A) and MINJECTSINK (B) as ABBA, then MSTOPTAIL and MREPLICASINK
+sd sinks {SINK_BIAS VSS INJECT_BIAS VSS SINK_BIAS}
 gates sinks SINK_BIAS
 sd stoptail {VSS STOP_TAIL VSS STOP_TAIL VSS}
 gates stoptail SINK_BIAS
 sd replicasink {VSTOP VSS}
 gates replicasink SINK_BIAS
 
-# MBLEEDDIODE, MINJECTCOPYDIODE and MINJECTMIRROR, then MBLEED
-sd bleedmirror {BLEED_BIAS BLEED_BIAS VSS INJECT_COPY VSS PULLUP_BIAS VSS VSS}
-gates bleedmirror {BLEED_BIAS BLEED_BIAS INJECT_COPY INJECT_COPY INJECT_COPY INJECT_COPY VSS}
+# MINJECTCOPYDIODE (A) and MINJECTMIRROR (B) as ABBA, then MBLEEDDIODE and MBLEED
+sd copymirror {INJECT_COPY VSS PULLUP_BIAS VSS INJECT_COPY}
+gates copymirror INJECT_COPY
+sd bleeddiode {BLEED_BIAS VSS}
+gates bleeddiode BLEED_BIAS
 sd bleed [concat [lrepeat 5 VSS VOUT] VSS]
 gates bleed BLEED_BIAS
 
