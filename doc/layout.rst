@@ -140,14 +140,14 @@ Error amplifier
 ---------------
 
 ``layout/error_amp.tcl`` draws the error amplifier with the same rows, channels and spines as the
-gain stage. ``make layout`` writes ``build/gds/error_amp.gds``. The cell is 162.9 um by 128.2 um
-(20,887 um2 including the thick-oxide marker). A first draft with the capacitors in a band of their
+gain stage. ``make layout`` writes ``build/gds/error_amp.gds``. The cell is 162.9 um by 127.6 um
+(20,796 um2 including the thick-oxide marker). A first draft with the capacitors in a band of their
 own above the rows took 40,196 um2.
 
 .. figure:: layout_error_amp.png
    :width: 80%
 
-   error_amp as built from ``layout/error_amp.tcl`` of commit ae907f3, drawn by ``make picture``
+   error_amp as built from ``layout/error_amp.tcl`` of commit 22bffe2, drawn by ``make picture``
    (``doc/layout_picture.py``) from ``build/gds/error_amp.gds``. The PNG carries the same note.
 
 From the bottom, the four rhigh resistors lie as six horizontal lines, with RHOLDDOWN and RHOLDUP
@@ -186,7 +186,8 @@ The matched groups are drawn as follows.
 - MBIAS and MINJECTRETURN take the ends of four MTAIL fingers, and the fifth MTAIL finger shares a
   second diffusion with MBLEEDSOURCE. MINJECTDIODE is centred in the 16 fingers of MINJECT, with a
   dummy on VIN at each end.
-- MSTOPREF and MSTOPPG are ABBA single fingers, with dummies on VIN.
+- MSTOPREF and MSTOPPG are ABBA single fingers, with dummies on VIN. MSINKDIODE and MINJECTSINK,
+  and MINJECTCOPYDIODE and MINJECTMIRROR, are ABBA single fingers too.
 
 Every dummy has its gate, source and drain on one net, so that LVS drops it.
 
@@ -200,7 +201,7 @@ Every dummy has its gate, source and drain on one net, so that LVS drops it.
    * - LVS, Magic and netgen
      - 77 devices and 30 nets match
    * - Wiring capacitance (Magic, capacitance only)
-     - 1832 fF in all, 142.6 fF on PG and 310.1 fF on VOUT
+     - 1834 fF in all, 142.5 fF on PG and 309.7 fF on VOUT
    * - LU.b and wide-metal spacing, ``layout/rules.py``
      - no violation
    * - pg_low on the extracted error amplifier with the pass array's schematic
