@@ -207,7 +207,7 @@ Every dummy has its gate, source and drain on one net, so that LVS drops it.
    * - pg_low on the extracted error amplifier with the pass array's schematic
      - 0.2 nV (slow_cold) to 0.44 mV (fast_hot), limit 0.15 V, no mismatch samples
 
-The checks come from ``signoff run signoff/error_amp.toml`` on commit c0f7e3d (28 s of wall time on
+The checks come from ``signoff run signoff/error_amp.toml`` on commit b341785 (18 s of wall time on
 the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps 100
 mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
 (``bench/error_amp_step.sp``) loads PG with the pass array, which stays schematic, so signoff
