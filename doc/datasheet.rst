@@ -8,8 +8,8 @@ with a dead band) drives the pass gate on fast load steps. The block needs a 0.4
 2 uA bias current, and has a static enable.
 
 This edition describes the first transistor cut. Every figure comes from the schematic netlists with
-estimated wire loads. Only the gain stage is drawn so far (see Area), and its extracted netlist is not
-in these figures yet. Figures marked unmet miss the specification and are
+estimated wire loads. Only the gain stage and the error amplifier are drawn so far (see Area), and
+their extracted netlists are not in these figures yet. Figures marked unmet miss the specification and are
 listed in ``signoff/pending``.
 
 Pins
@@ -163,7 +163,9 @@ Area
 ----
 
 The gain stage is drawn (``doc/layout.rst``): 63.0 um by 99.3 um, 6259 um2 with its guard ring, from
-``signoff run signoff/gain_stage.toml`` on commit ff2e9f9. The other cells are not drawn yet. The
+``signoff run signoff/gain_stage.toml`` on commit ff2e9f9. The error amplifier is drawn too, 162.9 um
+by 127.6 um, 20,796 um2 with its guard ring, from ``signoff run signoff/error_amp.toml`` on commit
+b341785, with its capacitors over the device rows. The other cells are not drawn yet. The
 device area, summed from the netlists by ``doc/area.py`` (gate W x L, MIM plate and rhigh body) on
 commit 6c3ba9e, is a lower bound for the drawn area.
 

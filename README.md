@@ -24,8 +24,8 @@ when VOUT jumps. Every device is sg13_hv MOS, rhigh or cap_cmim.
 
 Figures from `signoff run signoff/crossldo.toml` on the schematic netlists with estimated wire loads
 (run of 2026-12-24 on the circuits of the fast-path rework). No cell is extracted into these rows
-yet: the gain stage is drawn and passes DRC and LVS in its own configuration, but the regulator's rows
-still simulate its schematic. Each row is judged at the five corners of the specification (tt 1.8 V
+yet: the gain stage and the error amplifier are drawn and pass DRC and LVS in their own configurations,
+but the regulator's rows still simulate their schematics. Each row is judged at the five corners of the specification (tt 1.8 V
 27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and 125 C) unless the row names fewer. The verdict of that
 run is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with its reason.
 
@@ -61,7 +61,8 @@ limits and is never edited here.
 
 `signoff/crossldo.toml` judges the whole regulator on the schematic netlists. Each drawn cell has its
 own configuration of kind analog: `signoff/gain_stage.toml` checks the gain stage's DRC and LVS and
-holds its extracted netlist to the latch row (see `doc/layout.rst`). `make signoff` runs every
+holds its extracted netlist to the latch row, and `signoff/error_amp.toml` does the same for the error
+amplifier with the pg_low row on its step bench (see `doc/layout.rst`). `make signoff` runs every
 configuration in `signoff/`.
 
 ## Getting started
@@ -115,7 +116,7 @@ Block figures from `make review` (`bench/review.sh`) on commit 6c3ba9e, 2026-12-
 | bench/ | ngspice decks, one a bench, and the review script |
 | measure/ | waveform measurements in Python and the post scripts of the benches |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| layout/ | Magic script of the gain stage and the project's own layout rule checks |
+| layout/ | Magic scripts of the gain stage and the error amplifier, the rhigh layer step and the project's own layout rule checks |
 | tests/ | pytest tests of the measurements and of the rule checks, with their cases and planted faults |
 | doc/ | circuit description, design review, design failures, datasheet, layout |
 
