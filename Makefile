@@ -13,7 +13,7 @@ MODEL := build/model/crossldo.osdi
 STUDY_CORNERS := tt slow_hot slow_cold
 
 # drawn cells, one Magic script each
-LAYOUTS := gain_stage
+LAYOUTS := gain_stage transconductor
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -43,20 +43,24 @@ build/netlist/%.spice: xschem/%.sch
 layout: $(GDS)
 
 # Magic exits 0 even when the script stops on an error, so the GDS is removed first
-# and the log is searched
-build/gds/%.gds: layout/%.tcl
+# and the log is searched. Magic writes rhigh without nSD and EXTBlock, which the next
+# step adds.
+build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py | python-packages
 	@mkdir -p build/gds build/mag
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/mag/$*.log 2>&1
 	@if grep -q "^Error" build/mag/$*.log || ! test -s $@; then tail -20 build/mag/$*.log; rm -f $@; exit 1; fi
+	$(PYTHON) layout/rhigh_layers.py $@ || { rm -f $@; exit 1; }
 
 # the project's own latch-up and wide-metal spacing rules
 rules: $(GDS) python-packages
 	$(PYTHON) layout/rules.py $(GDS)
 
-# layout picture for the docs, from the built GDS
-picture: build/gds/gain_stage.gds
+# layout pictures for the docs, from the built GDS
+picture: $(GDS) python-packages
 	$(PYTHON) doc/layout_picture.py build/gds/gain_stage.gds doc/layout_gain_stage.png
+	$(PYTHON) doc/layout_picture.py build/gds/transconductor.gds doc/layout_transconductor.png \
+	  --script layout/transconductor.tcl
 
 netlist/pass_array.spice: netlist/make_pass_array.py
 	$(PYTHON) netlist/make_pass_array.py $@
