@@ -312,6 +312,8 @@ proc draw_spines {ends} {
     dict for {net span} $ends {
         lassign $span low high
         set x $spine($net)
+        # a port's spine that meets a single track still needs the Metal4 minimum area
+        set high [expr {max($high, $low + 0.35)}]
         rect m4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
         dict for {other other_span} $ends {
             lassign $other_span other_low other_high
