@@ -418,7 +418,7 @@ set x [mos dummye2 pmos 4 1 1 $x]
 set x [tap n $x VIN]
 set well_right $x
 end_row
-channel E.gate {GP GN VIN}
+channel E.gate {GP VIN GN}
 
 # bias diodes, the tail, its boost and the common-mode replica
 channel F.sd {VIN IB SINK KEEP_BIAS TAIL_BIAS CS VCM CSR}
@@ -460,7 +460,7 @@ rect nwell {*}$vin_well
 # and the common-mode resistor between them
 
 skip 2.0
-channel R.sd {{INP INN} {GP GN} VCM TAIL_BIAS TAIL_GATE VIN CSR}
+channel R.sd {{GP GN} {INP INN} VCM TAIL_BIAS TAIL_GATE VIN CSR}
 row R
 set x [rhigh rlevelp 40.835 18 1.0]
 set x [rhigh rgp 40.8 2 [expr {$x + 1.0}]]
@@ -580,7 +580,7 @@ rhigh_ends rvcm R.sd VIN CSR
 rhigh_ends rleveln R.sd INN GN
 rhigh_ends rgn R.sd GN VCM
 
-# Spines, mirrored about the centre line where the two sides meet them
+# Spines; those of INN and GN are the copies of INP and GP, moved with the N side's resistors
 
 spine INP 8.0
 spine GP 12.0
@@ -607,8 +607,8 @@ spine PG 49.0
 spine PULLUP_BIAS 50.0
 spine RESTORE 51.0
 spine VETO_UP 52.0
-spine GN 56.8
-spine INN 60.8
+spine GN [expr {12.0 + $right_block - 1.0}]
+spine INN [expr {8.0 + $right_block - 1.0}]
 
 # Capacitors: CINP and CINN above their own resistors, CTAIL on the centre line
 
@@ -632,7 +632,7 @@ proc cmim {name size x} {
 }
 cmim cinp 18 1.4
 cmim ctail 16 25.8
-cmim cinn 18 48.2
+cmim cinn 18 [expr {1.4 + $right_block - 1.0}]
 
 # top plate (TopMetal1) down to a TopVia1 and an M5 pad, bottom plate through an M5 tab;
 # Via4 keeps 0.81 um from the MIM
