@@ -203,8 +203,10 @@ proc tap {kind x net} {
 
 array set resistor {}
 
-# nx straight rhigh legs from one generator cell, joined in series on M2 at alternate ends;
-# both terminals stay at the bottom, so every resistor here has an even number of legs
+# Each long resistor is nx straight legs of one generator cell, joined in series on M2 at
+# alternate ends. The generator's snake option extracts in Magic as a device with both ends on
+# one net, so it cannot pass LVS; the series legs merge into one resistor there. An even nx
+# keeps both terminals at the bottom.
 proc rhigh {name l nx x} {
     global row_base row_top resistor
     set parameters [sg13g2::rhigh_defaults]
