@@ -1,11 +1,15 @@
 Layout
 ======
 
-The gain stage is the first drawn cell. ``layout/gain_stage.tcl`` draws it in Magic, in one batch
-run, from the kit's own generators: every transistor is an ``sg13g2::sg13_hv_nmos`` or
-``sg13_hv_pmos`` instance and both coupling capacitors are ``sg13g2::cap_cmim`` instances. The script
-adds only wiring, taps, wells, the guard ring and the port labels. ``make layout`` runs it and writes
-``build/gds/gain_stage.gds``, with the ``.mag`` files in ``build/mag/`` and Magic's log beside them.
+The gain stage and the transconductor are drawn. ``layout/gain_stage.tcl`` and
+``layout/transconductor.tcl`` draw them in Magic, one batch run each, from the kit's own generators:
+every transistor is an ``sg13g2::sg13_hv_nmos`` or ``sg13_hv_pmos`` instance, every capacitor an
+``sg13g2::cap_cmim`` and every resistor an ``sg13g2::rhigh``. The scripts add only wiring, taps,
+wells, the guard ring and the port labels. ``make layout`` runs them and writes
+``build/gds/CELL.gds``, with the ``.mag`` files in ``build/mag/`` and Magic's log beside them. Magic
+writes rhigh without its nSD and EXTBlock layers, so ``layout/rhigh_layers.py`` adds them to the GDS
+after Magic, by Magic's own output rule for both (the resistor's poly grown by 0.18 um). It stops if
+an rhigh lies partly outside pSD, and leaves a GDS with no rhigh as it is.
 
 .. figure:: layout_gain_stage.png
    :width: 60%
@@ -13,8 +17,8 @@ adds only wiring, taps, wells, the guard ring and the port labels. ``make layout
    gain_stage as built from ``layout/gain_stage.tcl`` of commit f0ef2ed, drawn by ``make picture``
    (``doc/layout_picture.py``) from ``build/gds/gain_stage.gds``. The PNG carries the same note.
 
-Floor plan
-----------
+Gain stage floor plan
+---------------------
 
 The devices sit in seven rows under the two capacitors. From the bottom:
 
@@ -49,8 +53,8 @@ climb to them on short spines near the middle of the cell. C2 (OUTP over XN) is 
 (OUTN over XP) on the right. Both capacitors are the same generator cell in the same orientation,
 with their leads at the same place on each.
 
-Matching
---------
+Gain stage matching
+-------------------
 
 M3 (FB) and M4 (VREF) are 32 fingers of 4 um by 0.45 um, drawn as two rows of 18 fingers. Each
 unit is two fingers around a shared drain, and the units run ABBAABBA in row D and BAABBAAB in row E,
@@ -65,7 +69,7 @@ gates joined that drain; with the gate on a rail, each counted as an extra devic
 Wiring
 ------
 
-Each row has a channel below it for its source and drain stripes and a channel above it for its
+Both scripts wire the same way. Each row has a channel below it for its source and drain stripes and a channel above it for its
 gates. A stripe drops on Metal2 to its net's Metal3 track, and a gate rises to its track. Nets that
 leave a channel climb on a Metal4 spine. The channels are listed in the script as slots, bottom up;
 nets in one slot share a track side by side, and the script stops if they overlap. It also stops if
@@ -77,22 +81,26 @@ Every port is labelled on its Metal4 spine in the top cell, with the schematic's
 Taps and ring
 -------------
 
-A P+ guard ring on VSS surrounds the cell. With the P+ taps in rows A to C it keeps every N+ area
-within 20 um of a substrate tie, as ``make rules`` measures. Each N-well has N+ taps at both ends of
-its long devices.
+A P+ guard ring on VSS surrounds each cell. With the P+ taps in the NMOS rows (A to C in the gain
+stage, A to D in the transconductor) it keeps every N+ area within 20 um of a substrate tie, as
+``make rules`` measures. Each N-well has N+ taps at both ends of its long devices.
 
 Generator traps
 ---------------
 
-The Magic generators give two kinds of output that the kit's DRC deck refuses, so the script avoids them.
+The Magic generators give three kinds of output that the kit's DRC deck or LVS refuses, so the scripts
+avoid them.
 
 - Joined gates (``conn_gates 1``) put their Metal2 bar 0.15 um from the drain stripes. Each finger's
   gate is wired on its own instead.
 - The contacts of a 0.3 um wide device are below the minimum Metal1 and Metal2 areas. The script
   widens each one downwards, away from its gate contact.
+- An rhigh drawn with the generator's snake option extracts in Magic 8.3 as one device with both
+  ends on the same net and a negative width, so it cannot pass LVS. Long resistors are drawn as
+  straight legs instead (see below).
 
-Results
--------
+Gain stage results
+------------------
 
 From ``signoff run signoff/gain_stage.toml`` on commit ff2e9f9 (31 s of wall time on the shared
 8 cores) and ``make rules``.
@@ -127,6 +135,144 @@ extracted run's deck with its wiring capacitors deleted, run in ngspice outside 
 30.0 MHz, so the wiring alone takes about 28% of the bandwidth. Deleting only the wiring on OUTP and
 OUTN gave 27.3 MHz. The gain stage's share of the estimated wire loads in the schematic view is 5 fF
 on each output.
+
+Transconductor
+--------------
+
+.. figure:: layout_transconductor.png
+   :width: 40%
+
+   transconductor as built from ``layout/transconductor.tcl`` of commit COMMIT, drawn by
+   ``make picture`` (``doc/layout_picture.py``) from ``build/gds/transconductor.gds``. The PNG
+   carries the same note.
+
+The transconductor is 70.5 um by 153.7 um (10838 um2, with the thick-oxide marker around the ring).
+Its devices sit in seven rows, with the coupling resistors above them and the three capacitors on
+top. The P side (PREM, GP, CINP) is left of a centre line at x = 34.4 um and the N side right of it.
+From the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Well
+     - Devices
+   * - A
+     - substrate
+     - MRESTOREP and MRESTOREN at either end, the sink mirror (MSINKDIODE, MVCMSINK, MTAILSINK),
+       MENABLEN and the keeper bias (MKEEPDIODE, MKEEPREPLICA)
+   * - B
+     - substrate
+     - copy diodes and subtract devices, interdigitated
+   * - C
+     - substrate
+     - keepers, MOFFDOWN and MOFFUP, the vetoes, the remainder diodes and the boost sinks
+   * - D
+     - substrate
+     - MPULLDOWN (30 fingers) and MPULLUPMIRROR
+   * - E
+     - VIN
+     - input pair
+   * - F
+     - VIN
+     - MBIAS, MSINKSOURCE, MKEEPBIAS, MTAILDIODE, MTAIL, MBOOST and MVCMREPLICA
+   * - G
+     - VIN
+     - MENABLEP, MOFFBOOST, MBOOSTDIODE, MOFFPULLUP, MPULLUPDIODE and MPULLUP
+   * - resistors
+     - substrate
+     - RLEVELP and RGP, RTAIL and RVCM, RLEVELN and RGN
+   * - capacitors
+     - none
+     - CINP, CTAIL and CINN
+
+Transconductor matching
+-----------------------
+
+Every unit of the input pair is 4 um by 1 um with its own diffusion, one generator cell of one finger.
+Row E holds the ten units in the order PREM, NREM, PREM, NREM, PCOPY, NCOPY, NREM, PREM, NREM, PREM,
+with a dummy at each end whose gate, source and drain are on VIN. MPREM and MNREM therefore share one
+centroid, the middle of the row. MPCOPY and MNCOPY are single units, so they cannot sit on that
+centroid themselves. They take the two middle places, one unit pitch (2.92 um) apart and symmetric
+about it. All sources face CS.
+
+MPSUBTRACT and MNSUBTRACT are four fingers of 6 um by 2 um each, drawn as two cells of two fingers
+around a shared drain. Row B runs PSUBTRACT, NSUBTRACT, NCOPYDIODE, PCOPYDIODE, NSUBTRACT,
+PSUBTRACT, so both subtract devices are centred on the centre line with their diodes beside it, and a
+dummy shorted to VSS ends the row on each side. As in the schematic, a copy diode is one 2 um finger
+against the 6 um fingers of its subtract device.
+
+CINP and CINN are the same 18 um generator cell. Each sits above its own level and gate-return
+resistors, and the N side's capacitor, resistors and spines are the P side's moved 47.16 um to the
+right, so both inputs have the same leads. VIN's track runs between GP and GN in the gate channel of
+row E. The extraction gives 29.2 fF of wiring on GP and 30.2 fF on GN, of which 0.5 fF lies between
+them.
+
+Resistors
+---------
+
+A straight 735 um rhigh would make the cell about 750 um tall. Each long resistor is drawn as
+straight legs of one generator cell, 0.5 um wide, joined in series on Metal2 at alternate ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Schematic length
+     - Legs
+   * - RLEVELP, RLEVELN, RTAIL
+     - 735 um
+     - 18 of 40.835 um
+   * - RGP, RGN
+     - 81.6 um
+     - 2 of 40.8 um
+   * - RVCM
+     - 110 um
+     - 4 of 27.5 um
+
+netgen merges the series legs into one resistor, so LVS matches the schematic's single rhigh of
+each. The extracted netlist keeps the legs, and each leg adds its own end resistance in the kit's
+model. For 18 legs this reads 2.386 Mohm against 2.380 Mohm for one 735 um resistor at the typical
+corner (0.23%), from an ngspice operating point of the two forms run outside signoff.
+
+Transconductor results
+----------------------
+
+From ``signoff run signoff/transconductor.toml`` on commit COMMIT and ``make rules``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck
+     - no violation (antennas and density not run)
+   * - LVS, Magic and netgen
+     - 50 devices and 10 ports match
+   * - Area, including the thick-oxide marker around the ring
+     - 70.5 um by 153.7 um, 10838 um2
+   * - Wiring capacitance (Magic, capacitance only)
+     - WIRING
+   * - LU.b and wide-metal spacing, ``layout/rules.py``
+     - no violation; TopMetal2 is not used, so its rule had nothing to measure
+   * - Planted fault ``tests/faults/pair_unit_swapped.patch``
+     - caught by LVS (MPREM 12 um and MNREM 20 um wide in the layout)
+
+The row ``tail_headroom`` runs ``bench/transconductor_rest.sp``, the transconductor alone at rest with
+2 uA drawn from IB, both inputs at 0.7 V and PG held at VIN - 0.6 V through 100 kohm. It reads the
+source-drain voltage of the tail (VIN - CS) 8 to 10 us after RESTORE falls. The limit of 0.2 V is the
+architecture's budget for VIN at 1.5 V at slow_cold, and the row holds it at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail headroom
+HEADROOM
+
+The same bench prints the cell's supply current at rest. It reads IDLE, on the extracted cell as on
+the schematic, which is above the 5 uA that the architecture's current budget gives the transconductor
+with its coupling bias. No row judges it here.
 
 Own rule checks
 ---------------

@@ -61,7 +61,8 @@ limits and is never edited here.
 
 `signoff/crossldo.toml` judges the whole regulator on the schematic netlists. Each drawn cell has its
 own configuration of kind analog: `signoff/gain_stage.toml` checks the gain stage's DRC and LVS and
-holds its extracted netlist to the latch row (see `doc/layout.rst`). `make signoff` runs every
+holds its extracted netlist to the latch row, and `signoff/transconductor.toml` does the same for the
+transconductor with its tail headroom row (see `doc/layout.rst`). `make signoff` runs every
 configuration in `signoff/`.
 
 ## Getting started
@@ -75,8 +76,8 @@ make test      # netlists, draws the layout, runs the tests and the rule checks,
 ```
 
 `make review` runs the design-review benches (about 5 minutes on 8 cores) and keeps their output in
-`build/review/`. `make layout` draws the gain stage into `build/gds/`, `make rules` runs the project's own LU.b and
-wide-metal spacing checks on it, and `make picture` redraws `doc/layout_gain_stage.png`.
+`build/review/`. `make layout` draws the gain stage and the transconductor into `build/gds/`, `make rules` runs
+the project's own LU.b and wide-metal spacing checks on them, and `make picture` redraws their pictures in `doc/`.
 
 | Tool | Version used | Where |
 |---|---|---|
@@ -114,7 +115,7 @@ Block figures from `make review` (`bench/review.sh`) on commit 6c3ba9e, 2026-12-
 | bench/ | ngspice decks, one a bench, and the review script |
 | measure/ | waveform measurements in Python and the post scripts of the benches |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| layout/ | Magic script of the gain stage and the project's own layout rule checks |
+| layout/ | Magic scripts of the drawn cells, the rhigh layer step and the project's own layout rule checks |
 | tests/ | pytest tests of the measurements and of the rule checks, with their cases and planted faults |
 | doc/ | circuit description, design review, design failures, datasheet, layout |
 
