@@ -341,7 +341,7 @@ set y 1.3
 set centre 34.4
 
 # bias sinks, keeper bias and the restore switches
-channel A.sd {VSS SINK VCM TAIL_BIAS ENA_N KEEP_MID KEEP_BIAS {GP GN}}
+channel A.sd {VSS {SINK KEEP_MID} VCM {TAIL_BIAS KEEP_BIAS} ENA_N {GP GN}}
 row A
 set x [tap p [expr {$centre - 15.4}] VSS]
 set x [mos restorep nmos 1 0.5 1 [expr {$x + 0.6}]]
@@ -357,7 +357,7 @@ set x [tap p [expr {$x + 0.6}] VSS]
 set x [mos restoren nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel A.gate {SINK ENA KEEP_MID RESTORE KEEP_BIAS}
+channel A.gate {{SINK KEEP_MID} {ENA KEEP_BIAS} RESTORE}
 
 # copy diodes and subtract devices, interdigitated about the centre line
 channel B.sd {VSS PREM NREM PCOPY NCOPY}
@@ -375,39 +375,31 @@ set x [tap p [expr {$x + 0.6}] VSS]
 end_row
 channel B.gate {VSS NCOPY PCOPY}
 
-# remainder diodes, vetoes, enables, keepers and the boost sinks, P side left
-channel C.sd {VSS PREM NREM BOOST VIN}
+# keepers, enables, vetoes, remainder diodes and boost sinks either side of the pull-down
+channel C.sd {VSS {PREM NREM} BOOST VIN {PG PULLUP_BIAS}}
 row C
-set x [tap p [expr {$centre - 14.6}] VSS]
+set x [tap p [expr {$centre - 29.8}] VSS]
 set x [mos keepdown nmos 0.5 0.5 1 [expr {$x + 0.6}]]
 set x [mos offdown nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos vetodown nmos 5 1 4 [expr {$x + 0.6}]]
 set x [mos premdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos boostdown nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
+set x [mos pulldown nmos 1 0.5 30 [expr {$x + 0.6}]]
+set x [tap p [expr {$x + 0.6}] VSS]
 set x [mos boostup nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [mos nremdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos vetoup nmos 5 1 4 [expr {$x + 0.6}]]
 set x [mos offup nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}]]
-set x [tap p [expr {$x + 0.6}] VSS]
-end_row
-channel C.gate {{VETO_DN VETO_UP} ENA_N PREM NREM KEEP_BIAS}
-
-# push-pull output: the pull-down and the pull-up mirror
-channel D.sd {VSS PG PULLUP_BIAS}
-row D
-set x [tap p [expr {$centre - 15.6}] VSS]
-set x [mos pulldown nmos 1 0.5 30 [expr {$x + 0.6}]]
-set x [tap p [expr {$x + 0.6}] VSS]
 set x [mos pullupmirror nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel D.gate {PREM NREM}
+channel C.gate {{VETO_DN VETO_UP} ENA_N {PREM NREM} KEEP_BIAS}
 
 # input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end
-channel E.sd {VIN CS PREM NREM PCOPY NCOPY}
-row E
+channel D.sd {VIN CS PREM NREM PCOPY NCOPY}
+row D
 set well_base $row_base
 set x [tap n [expr {$centre - 17.88}] VIN]
 set x [mos dummye1 pmos 4 1 1 $x]
@@ -420,12 +412,13 @@ set x [mos dummye2 pmos 4 1 1 $x]
 set x [tap n $x VIN]
 set well_right $x
 end_row
-channel E.gate {GP VIN GN}
+channel D.gate {GP VIN GN}
 
-# bias diodes, the tail, its boost and the common-mode replica
-channel F.sd {VIN IB SINK KEEP_BIAS TAIL_BIAS CS VCM CSR}
-row F
-set x [tap n [expr {$centre - 11.3}] VIN]
+# bias diodes, the tail and its boost, the common-mode replica, the enables and the pull-up
+channel E.sd {VIN {IB TAIL_BIAS PG} {SINK PULLUP_BIAS} KEEP_BIAS CS VCM CSR ENA_N BOOST}
+row E
+set well_left [expr {$centre - 20.0}]
+set x [tap n $well_left VIN]
 set x [mos bias pmos 4 0.5 1 $x]
 set x [mos sinksource pmos 2 0.5 1 $x]
 set x [mos keepbias pmos 0.5 2 1 $x]
@@ -436,14 +429,6 @@ set x [mos boost pmos 4 0.5 1 $x]
 set x [tap n $x VIN]
 set x [mos vcmreplica pmos 4 1 2 $x]
 set x [tap n $x VIN]
-set well_right [expr {max($well_right, $x)}]
-end_row
-channel F.gate {IB TAIL_BIAS TAIL_GATE BOOST VCM}
-
-# enables, the boost diode and the pull-up with its diode
-channel G.sd {VIN ENA_N BOOST PULLUP_BIAS PG}
-row G
-set x [tap n [expr {$centre - 8.2}] VIN]
 set x [mos enablep pmos 1 0.5 1 $x]
 set x [mos offboost pmos 1 0.5 1 $x]
 set x [mos boostdiode pmos 4 0.5 1 $x]
@@ -453,16 +438,16 @@ set x [mos pullupdiode pmos 4 0.5 1 $x]
 set x [mos pullup pmos 6 0.5 2 $x]
 set x [tap n $x VIN]
 set well_right [expr {max($well_right, $x)}]
-set vin_well [list [expr {$centre - 18.5}] $well_base [expr {$well_right + 0.62}] $row_top]
+set vin_well [list [expr {$well_left - 0.62}] $well_base [expr {$well_right + 0.62}] $row_top]
 end_row
-channel G.gate {ENA BOOST PULLUP_BIAS}
+channel E.gate {{IB TAIL_BIAS PULLUP_BIAS} TAIL_GATE BOOST VCM ENA}
 rect nwell {*}$vin_well
 
 # Resistors: the level and gate returns of each input as translated copies, the tail return
 # and the common-mode resistor between them
 
 skip 2.0
-channel R.sd {{GP GN} {INP INN} VCM TAIL_BIAS TAIL_GATE VIN CSR}
+channel R.sd {{GP GN} {INP INN} VCM {TAIL_BIAS TAIL_GATE CSR} VIN}
 row R
 set x [rhigh rlevelp 40.835 18 1.0]
 set x [rhigh rgp 40.8 2 [expr {$x + 1.0}]]
