@@ -81,9 +81,9 @@ Every port is labelled on its Metal4 spine in the top cell, with the schematic's
 Taps and ring
 -------------
 
-A P+ guard ring on VSS surrounds each cell. With the P+ taps in the NMOS rows (A to C in the gain
-stage, A to D in the transconductor) it keeps every N+ area within 20 um of a substrate tie, as
-``make rules`` measures. Each N-well has N+ taps at both ends of its long devices.
+A P+ guard ring on VSS surrounds each cell. With the P+ taps in the NMOS rows (A to C in both cells)
+it keeps every N+ area within 20 um of a substrate tie, as ``make rules`` measures. Each N-well has
+N+ taps at both ends of its long devices.
 
 Generator traps
 ---------------
@@ -142,12 +142,12 @@ Transconductor
 .. figure:: layout_transconductor.png
    :width: 40%
 
-   transconductor as built from ``layout/transconductor.tcl`` of commit COMMIT, drawn by
+   transconductor as built from ``layout/transconductor.tcl`` of commit ebbb123, drawn by
    ``make picture`` (``doc/layout_picture.py``) from ``build/gds/transconductor.gds``. The PNG
    carries the same note.
 
-The transconductor is 70.5 um by 153.7 um (10838 um2, with the thick-oxide marker around the ring).
-Its devices sit in seven rows, with the coupling resistors above them and the three capacitors on
+The transconductor is 70.5 um by 131.9 um (9301 um2, with the thick-oxide marker around the ring).
+Its devices sit in five rows, with the coupling resistors above them and the three capacitors on
 top. The P side (PREM, GP, CINP) is left of a centre line at x = 34.4 um and the N side right of it.
 From the bottom:
 
@@ -166,19 +166,15 @@ From the bottom:
      - copy diodes and subtract devices, interdigitated
    * - C
      - substrate
-     - keepers, MOFFDOWN and MOFFUP, the vetoes, the remainder diodes and the boost sinks
+     - MPULLDOWN (30 fingers) in the middle, with the P side's keeper, enable, veto, remainder diode
+       and boost sink on its left and the N side's on its right, then MPULLUPMIRROR
    * - D
-     - substrate
-     - MPULLDOWN (30 fingers) and MPULLUPMIRROR
-   * - E
      - VIN
      - input pair
-   * - F
+   * - E
      - VIN
-     - MBIAS, MSINKSOURCE, MKEEPBIAS, MTAILDIODE, MTAIL, MBOOST and MVCMREPLICA
-   * - G
-     - VIN
-     - MENABLEP, MOFFBOOST, MBOOSTDIODE, MOFFPULLUP, MPULLUPDIODE and MPULLUP
+     - MBIAS, MSINKSOURCE, MKEEPBIAS, MTAILDIODE, MTAIL, MBOOST, MVCMREPLICA, MENABLEP, MOFFBOOST,
+       MBOOSTDIODE, MOFFPULLUP, MPULLUPDIODE and MPULLUP
    * - resistors
      - substrate
      - RLEVELP and RGP, RTAIL and RVCM, RLEVELN and RGN
@@ -190,7 +186,7 @@ Transconductor matching
 -----------------------
 
 Every unit of the input pair is 4 um by 1 um with its own diffusion, one generator cell of one finger.
-Row E holds the ten units in the order PREM, NREM, PREM, NREM, PCOPY, NCOPY, NREM, PREM, NREM, PREM,
+Row D holds the ten units in the order PREM, NREM, PREM, NREM, PCOPY, NCOPY, NREM, PREM, NREM, PREM,
 with a dummy at each end whose gate, source and drain are on VIN. MPREM and MNREM therefore share one
 centroid, the middle of the row. MPCOPY and MNCOPY are single units, so they cannot sit on that
 centroid themselves. They take the two middle places, one unit pitch (2.92 um) apart and symmetric
@@ -205,7 +201,7 @@ against the 6 um fingers of its subtract device.
 CINP and CINN are the same 18 um generator cell. Each sits above its own level and gate-return
 resistors, and the N side's capacitor, resistors and spines are the P side's moved 47.16 um to the
 right, so both inputs have the same leads. VIN's track runs between GP and GN in the gate channel of
-row E. The extraction gives 29.2 fF of wiring on GP and 30.2 fF on GN, of which 0.5 fF lies between
+row D. The extraction gives 28.1 fF of wiring on GP and 29.4 fF on GN, of which 0.5 fF lies between
 them.
 
 Resistors
@@ -250,9 +246,9 @@ From ``signoff run signoff/transconductor.toml`` on commit COMMIT and ``make rul
    * - LVS, Magic and netgen
      - 50 devices and 10 ports match
    * - Area, including the thick-oxide marker around the ring
-     - 70.5 um by 153.7 um, 10838 um2
+     - 70.5 um by 131.9 um, 9301 um2
    * - Wiring capacitance (Magic, capacitance only)
-     - WIRING
+     - 650 fF in all, 28.1 fF on GP and 29.4 fF on GN
    * - LU.b and wide-metal spacing, ``layout/rules.py``
      - no violation; TopMetal2 is not used, so its rule had nothing to measure
    * - Planted fault ``tests/faults/pair_unit_swapped.patch``
