@@ -234,7 +234,8 @@ corner (0.23%), from an ngspice operating point of the two forms run outside sig
 Transconductor results
 ----------------------
 
-From ``signoff run signoff/transconductor.toml`` on commit COMMIT and ``make rules``.
+From ``signoff run signoff/transconductor.toml`` on commit 42e70a2 (14 s of wall time on the shared
+8 cores) and ``make rules``.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +257,7 @@ From ``signoff run signoff/transconductor.toml`` on commit COMMIT and ``make rul
 
 The row ``tail_headroom`` runs ``bench/transconductor_rest.sp``, the transconductor alone at rest with
 2 uA drawn from IB, both inputs at 0.7 V and PG held at VIN - 0.6 V through 100 kohm. It reads the
-source-drain voltage of the tail (VIN - CS) 8 to 10 us after RESTORE falls. The limit of 0.2 V is the
+source-drain voltage of the tail (VIN - CS), averaged from 7 to 9 us after RESTORE falls. The limit of 0.2 V is the
 architecture's budget for VIN at 1.5 V at slow_cold, and the row holds it at every corner:
 
 .. list-table::
@@ -264,11 +265,21 @@ architecture's budget for VIN at 1.5 V at slow_cold, and the row holds it at eve
 
    * - Corner
      - Tail headroom
-HEADROOM
+   * - tt
+     - 0.381 V
+   * - slow_cold
+     - 0.333 V
+   * - slow_hot
+     - 0.313 V
+   * - fast_cold
+     - 0.406 V
+   * - fast_hot
+     - 0.401 V
 
-The same bench prints the cell's supply current at rest. It reads IDLE, on the extracted cell as on
-the schematic, which is above the 5 uA that the architecture's current budget gives the transconductor
-with its coupling bias. No row judges it here.
+The same bench prints the cell's supply current at rest, including the 2 uA that IB draws through
+MBIAS. It reads 10.5 uA at tt on the extracted cell and on the schematic alike, and 9.6 to 11.3 uA
+over the corners on the extracted cell. That is above the 5 uA that the architecture's current budget
+gives the transconductor with its coupling bias. No row judges it here.
 
 Own rule checks
 ---------------
