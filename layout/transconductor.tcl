@@ -340,7 +340,7 @@ proc report_tracks {} {
 set y 1.3
 set centre 34.4
 
-# bias sinks, keeper bias and the restore switches
+# restore switches, bias sinks, the enable inverter and the keeper bias
 channel A.sd {VSS {SINK KEEP_MID} VCM {TAIL_BIAS KEEP_BIAS} ENA_N {GP GN}}
 row A
 set x [tap p [expr {$centre - 15.4}] VSS]
@@ -402,13 +402,13 @@ channel D.sd {VIN CS PREM NREM PCOPY NCOPY}
 row D
 set well_base $row_base
 set x [tap n [expr {$centre - 17.88}] VIN]
-set x [mos dummye1 pmos 4 1 1 $x]
+set x [mos dummyd1 pmos 4 1 1 $x]
 set pair_names {}
 foreach unit {prem1 nrem1 prem2 nrem2 pcopy ncopy nrem3 prem3 nrem4 prem4} {
     set x [mos $unit pmos 4 1 1 $x]
     lappend pair_names $unit
 }
-set x [mos dummye2 pmos 4 1 1 $x]
+set x [mos dummyd2 pmos 4 1 1 $x]
 set x [tap n $x VIN]
 set well_right $x
 end_row
@@ -523,14 +523,14 @@ sd pullupmirror {VSS PULLUP_BIAS}
 gates pullupmirror NREM
 
 # PREM and NREM are four units each around the two copies, mirrored about the centre
-sd dummye1 {VIN VIN}
-gates dummye1 VIN
+sd dummyd1 {VIN VIN}
+gates dummyd1 VIN
 foreach unit $pair_names drain {PREM NREM PREM NREM PCOPY NCOPY NREM PREM NREM PREM} side {0 0 0 0 0 1 1 1 1 1} {
     sd $unit [expr {$side ? [list $drain CS] : [list CS $drain]}]
     gates $unit [expr {[string index $drain 0] eq "P" ? "GP" : "GN"}]
 }
-sd dummye2 {VIN VIN}
-gates dummye2 VIN
+sd dummyd2 {VIN VIN}
+gates dummyd2 VIN
 
 sd bias {VIN IB}
 gates bias IB
