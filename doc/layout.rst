@@ -142,7 +142,7 @@ Transconductor
 .. figure:: layout_transconductor.png
    :width: 40%
 
-   transconductor as built from ``layout/transconductor.tcl`` of commit ebbb123, drawn by
+   transconductor as built from ``layout/transconductor.tcl`` of commit 4fb8125, drawn by
    ``make picture`` (``doc/layout_picture.py``) from ``build/gds/transconductor.gds``. The PNG
    carries the same note.
 
@@ -234,7 +234,7 @@ corner (0.23%), from an ngspice operating point of the two forms run outside sig
 Transconductor results
 ----------------------
 
-From ``signoff run signoff/transconductor.toml`` on commit 42e70a2 (14 s of wall time on the shared
+From ``signoff run signoff/transconductor.toml`` on commit 3884e2a (13 s of wall time on the shared
 8 cores) and ``make rules``.
 
 .. list-table::
