@@ -162,8 +162,10 @@ slow_cold, and its gate presents 10.0 to 11.5 pF (bench pass_gate, ``make review
 Area
 ----
 
-The gain stage is drawn (``doc/layout.rst``): 63.0 um by 99.3 um, 6259 um2 with its guard ring, from
-``signoff run signoff/gain_stage.toml`` on commit ff2e9f9. The other cells are not drawn yet. The
+The gain stage and the transconductor are drawn (``doc/layout.rst``). The gain stage is 63.0 um by
+99.3 um, 6259 um2 with its guard ring, from ``signoff run signoff/gain_stage.toml`` on commit ff2e9f9.
+The transconductor with its coupling is 70.5 um by 131.9 um, 9301 um2 with its guard ring, from
+``signoff run signoff/transconductor.toml`` on commit 3884e2a. The other cells are not drawn yet. The
 device area, summed from the netlists by ``doc/area.py`` (gate W x L, MIM plate and rhigh body) on
 commit 6c3ba9e, is a lower bound for the drawn area.
 
