@@ -13,7 +13,7 @@ MODEL := build/model/crossldo.osdi
 STUDY_CORNERS := tt slow_hot slow_cold
 
 # drawn cells, one Magic script each
-LAYOUTS := gain_stage error_amp
+LAYOUTS := gain_stage error_amp transconductor
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -57,9 +57,11 @@ rules: $(GDS) python-packages
 	$(PYTHON) layout/rules.py $(GDS)
 
 # layout pictures for the docs, from the built GDS
-picture: build/gds/gain_stage.gds build/gds/error_amp.gds
+picture: $(GDS) python-packages
 	$(PYTHON) doc/layout_picture.py build/gds/gain_stage.gds doc/layout_gain_stage.png
 	$(PYTHON) doc/layout_picture.py build/gds/error_amp.gds doc/layout_error_amp.png --script layout/error_amp.tcl
+	$(PYTHON) doc/layout_picture.py build/gds/transconductor.gds doc/layout_transconductor.png \
+	  --script layout/transconductor.tcl
 
 netlist/pass_array.spice: netlist/make_pass_array.py
 	$(PYTHON) netlist/make_pass_array.py $@
