@@ -1,6 +1,5 @@
 * error_amp step: PG slew and supply current for 100 mV steps at FB
 .param vdd=1.8
-.include netlist/pass_array.spice
 
 * supplies, amplifier fed on its own so that pass current stays out of the reading
 vsupply supply 0 {vdd}
@@ -20,7 +19,9 @@ vfb fb_source 0 pwl(0 0.3 2u 0.3 2.01u 0.5 22u 0.5 22.01u 0.3)
 rfb fb_source fb 1k
 
 xamp vin 0 vref fb pg vout ib ena veto_dn veto_up error_amp
-xpass vin_pass pg vout pass_array
+* the pass array's gate, 10.0 to 11.5 pF over the corners (bench pass_gate); VIN and VOUT
+* are both held here, so one capacitor stands for its gate-source and gate-drain parts
+cgate pg vin_pass 11p
 
 .option method=gear reltol=1e-4
 .control

@@ -43,11 +43,8 @@ xdiv VOUT FB_DIV VSS divider
 * reference filter, 10 kohm outside
 xcref VREF VSS cap_cmim w=36e-6 l=36e-6 m=1
 
-* estimated wire loads; the transconductor's input wires stay with the gain stage
+* estimated wire loads of the blocks not drawn yet
 xw_bias VIN VSS ENA ENA_N RESTORE IB_EA IB_GS IB_TC wires_bias
-xw_ea VIN VSS VREF FB PG wires_error_amp
-xw_gs VIN VSS FB VREF GS_P GS_N wires_gain_stage
-xw_tc VIN VSS GS_P GS_N PG wires_transconductor
 xw_pass VIN VSS PG VOUT FB_DIV wires_power
 .ends crossldo_core_split
 

@@ -421,7 +421,8 @@ strip
 row A
 set x [mos loads nmos 8 4 16 1.0]
 set x [mos copies nmos 8 4 8 [expr {$x + 1.0}]]
-set x [mos subtracts nmos 8 4 5 [expr {$x + 0.6}]]
+set x [mos subtracts nmos 8 4 2 [expr {$x + 0.6}]]
+set x [mos subtractlast nmos 4 4 1 [expr {$x + 0.6}]]
 end_row
 channel A.gate {VSS DRAIN_REF DRAIN_FB PULLUP_BIAS COPY_DOWN REM_UP}
 
@@ -528,12 +529,14 @@ channel E.gate {VIN INJECT_BIAS COPY_DOWN HOLD_DOWN_BIAS HOLD_UP_BIAS ENA BOOST_
 sd loads {DRAIN_REF DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB DRAIN_FB}
 gates loads {DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_FB DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_FB DRAIN_REF DRAIN_FB}
 
-# MMIRROR, four fingers of MSUBTRACTUP and MSENSEDOWN, then the fifth finger of
-# MSUBTRACTUP and MSUBTRACTDOWN
+# MMIRROR, four 8 um fingers of MSUBTRACTUP and MSENSEDOWN, then MSUBTRACTDOWN and the
+# 4 um finger that brings MSUBTRACTUP to 36 um
 sd copies {PULLUP_BIAS PULLUP_BIAS VSS REM_UP VSS REM_UP VSS COPY_DOWN COPY_DOWN}
 gates copies {PULLUP_BIAS DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB COPY_DOWN}
-sd subtracts {REM_UP REM_UP VSS REM_DOWN VSS VSS}
-gates subtracts {REM_UP DRAIN_FB DRAIN_REF DRAIN_REF VSS}
+sd subtracts {REM_DOWN VSS REM_DOWN}
+gates subtracts DRAIN_REF
+sd subtractlast {REM_UP VSS}
+gates subtractlast DRAIN_FB
 
 # MSINKDIODE (A) and MINJECTSINK (B) as ABBA, then MSTOPTAIL and MREPLICASINK
 sd sinks {SINK_BIAS VSS INJECT_BIAS VSS SINK_BIAS}
