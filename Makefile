@@ -18,7 +18,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout rules picture bench bench-time review test pytest signoff pending python-packages model study clean
+.PHONY: all netlist layout rules picture bench bench-time review crossings test pytest signoff pending python-packages model study clean
 
 all: netlist layout
 
@@ -84,8 +84,12 @@ bench: netlist python-packages
 	signoff sim signoff/crossldo.toml load_step --corner tt
 
 # design-review runs, about 5 minutes on 8 cores
-review: netlist
+review: netlist layout
 	bash bench/review.sh
+
+# the crossings alone, on the drawn cells
+crossings: netlist layout
+	bash bench/review.sh crossings
 
 pytest: python-packages
 	$(PYTHON) -m pytest -q tests
