@@ -8,6 +8,7 @@
 .option method=gear reltol=1e-4
 
 .include bench/sources.inc
+.include bench/drive_replica.inc
 venable enable 0 {vdd}
 renable enable en 10k
 
@@ -24,10 +25,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* the transconductor's drive into PG is read from the channel currents of its two output
-* devices, which the kit's PSP model gives as ids (positive into PG for the PMOS, out of it for the NMOS)
+* the transconductor's drive into PG, from the replicas of its output devices
 save v(vout) v(vin) v(xdut.xcore.pg) i(vsupply)
-+ @n.xdut.xcore.xtc.xmpullup.nsg13_hv_pmos[ids] @n.xdut.xcore.xtc.xmpulldown.nsg13_hv_nmos[ids]
++ i(vreplica_up) i(vreplica_down)
 
 * DC values at both loads, for the recovery band
 dc iload_dc 0 50m 50m
@@ -35,6 +35,6 @@ wrdata load_step_dc.dat v(vout)
 
 tran 2n 28u
 wrdata load_step.dat v(vout) v(vin) v(xdut.xcore.pg) i(vsupply)
-+ @n.xdut.xcore.xtc.xmpullup.nsg13_hv_pmos[ids] @n.xdut.xcore.xtc.xmpulldown.nsg13_hv_nmos[ids]
++ i(vreplica_up) i(vreplica_down)
 .endc
 .end

@@ -7,6 +7,7 @@
 .option method=gear reltol=1e-4
 
 .include bench/sources.inc
+.include bench/drive_replica.inc
 venable enable 0 {vdd}
 renable enable en 10k
 
@@ -24,14 +25,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* drive into PG from the drain currents of the transconductor's output devices (kit's PSP ids)
+* the transconductor's drive into PG, from the replicas of its output devices
 save v(vout) v(xdut.xcore.pg)
-+ @n.xdut.xcore.xtc.xmpullup.nsg13_hv_pmos[ids] @n.xdut.xcore.xtc.xmpulldown.nsg13_hv_nmos[ids]
++ i(vreplica_up) i(vreplica_down)
 
 dc iload_dc 0 50m 50m
 wrdata load_train_dc.dat v(vout)
 tran 2n 36u
 wrdata load_train.dat v(vout) v(xdut.xcore.pg)
-+ @n.xdut.xcore.xtc.xmpullup.nsg13_hv_pmos[ids] @n.xdut.xcore.xtc.xmpulldown.nsg13_hv_nmos[ids]
++ i(vreplica_up) i(vreplica_down)
 .endc
 .end

@@ -14,9 +14,9 @@ FALL = 16e-6
 EDGE = 1e-6
 PASS_CURRENT = 1.2e-3
 
-# drain currents of the transconductor's output devices, saved by the load-step decks
-PULLUP = "@n.xdut.xcore.xtc.xmpullup.nsg13_hv_pmos[ids]"
-PULLDOWN = "@n.xdut.xcore.xtc.xmpulldown.nsg13_hv_nmos[ids]"
+# currents of the replicas of the transconductor's output devices, saved by the load-step decks
+PULLUP = "i(vreplica_up)"
+PULLDOWN = "i(vreplica_down)"
 
 # bench/startup.sp
 EVENT = 1e-6
