@@ -33,7 +33,9 @@ save v(vout) v(vin) v(xdut.xcore.pg) i(vsupply)
 dc iload_dc 0 50m 50m
 wrdata load_step_dc.dat v(vout)
 
-tran 2n 28u
+* A 4 ns step keeps the run on the extracted cells within a minute; the solver still shortens
+* it on the edges, and against 2 ns the peaks at tt moved by under 0.5 mV.
+tran 4n 28u
 wrdata load_step.dat v(vout) v(vin) v(xdut.xcore.pg) i(vsupply)
 + i(vreplica_up) i(vreplica_down)
 .endc
