@@ -261,6 +261,25 @@ A lower idle tail cost undershoot (open)
    (1.36 uA) cost 6 mV of undershoot at tt, and a larger bootstrap capacitor (0.5 pF) did not win it
    back. The first sizes are kept.
 
+The drawn error amplifier and transconductor slowed both edges
+   With all three drawn cells extracted into the load step, the undershoot at tt rose from 204.8 mV
+   (gain stage drawn, the other two schematic) to 253.9 mV and the overshoot from 168.5 to 253.7 mV,
+   past the limit. We removed the wiring capacitors of one net or group at a time from the extracted
+   netlist and reran the step at tt. Without the error amplifier's wiring the overshoot fell to 141
+   mV, and without REM_UP's 81 fF alone to 143 mV; REM_UP is the boost-up gate, a weak-inversion
+   node well under 1 uA. Removing parts of REM_UP's wiring (its 23 fF to REM_DOWN, its 26 fF to VSS,
+   or its couplings to VOUT, PG and VIN) gave 278 to 292 mV instead, so the overshoot depends on the
+   phase of the boost's bursts at the end of the ramp rather than smoothly on one capacitance.
+   Without the transconductor's wiring the undershoot fell to 221 mV, and without PREM's 57 fF alone
+   to 234 mV.
+
+DC sweeps on the extracted cells hung
+   On the extracted cells, two of the 20 mismatch samples of the accuracy sweep failed every Newton
+   step, fell back to ngspice's transient operating point at each of the 51 points, and were still
+   running after 25 minutes. A 1 Tohm shunt on every node (the ngspice option rshunt) lets the same
+   sample finish in 4 s. The highest node resistance in the design, the gain stage's pseudo-
+   resistors, is below 2 Gohm, so the shunt moves no figure that we read.
+
 Schematics and netlists
 -----------------------
 
