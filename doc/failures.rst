@@ -277,8 +277,8 @@ DC sweeps on the extracted cells hung
    On the extracted cells, two of the 20 mismatch samples of the accuracy sweep failed every Newton
    step, fell back to ngspice's transient operating point at each of the 51 points, and were still
    running after 25 minutes. A 1 Tohm shunt on every node (the ngspice option rshunt) lets the same
-   sample finish in 4 s. The highest node resistance in the design, the gain stage's pseudo-
-   resistors, is below 2 Gohm, so the shunt moves no figure that we read.
+   sample finish in 4 s. The highest resistances in the design, the gain stage's pseudo-resistors,
+   are about 1.6 Gohm (a 100 Hz corner with 1 pF), 600 times lower than the shunt.
 
 Schematics and netlists
 -----------------------
