@@ -154,7 +154,21 @@ proc rise {x from channel net} {
     via via2 $x $y
 }
 
-# source and drain nets by stripe
+# A stripe can climb to its net's track in the gate channel on Metal3, straight up over the
+# gate pads, where Metal2 has no room. The net must be in the channel's first slot, or the
+# climb would cross the tracks below its own.
+proc climb {x from channel net} {
+    global slots track_width
+    if {[lsearch -exact [lindex $slots($channel) 0] $net] < 0} {
+        error "$net climbs to channel $channel but is not in its first slot"
+    }
+    set y [reach $channel $net $x]
+    set half [expr {$track_width / 2.0}]
+    via via2 $x $from
+    rect m3 [expr {$x - $half}] [expr {$from - 0.15}] [expr {$x + $half}] $y
+}
+
+# source and drain nets by stripe; a net written ^NET climbs to the gate channel instead
 proc sd {name nets} {
     global device
     set d $device($name)
@@ -163,7 +177,12 @@ proc sd {name nets} {
     }
     set k 0
     foreach net $nets {
-        drop [stripe_x $name $k] [dict get $d middle] "[dict get $d row].sd" $net
+        set x [stripe_x $name $k]
+        if {[string index $net 0] eq "^"} {
+            climb $x [dict get $d middle] "[dict get $d row].gate" [string range $net 1 end]
+        } else {
+            drop $x [dict get $d middle] "[dict get $d row].sd" $net
+        }
         incr k
     }
 }
@@ -332,6 +351,9 @@ proc draw_tracks {} {
     foreach key [array names extent] {
         lassign $extent($key) low high
         set y $track($key)
+
+        # a track of one via still needs the Metal3 minimum area
+        set low [expr {min($low, $high - 0.2)}]
         rect m3 [expr {$low - 0.2}] [expr {$y - $track_width / 2.0}] [expr {$high + 0.2}] [expr {$y + $track_width / 2.0}]
     }
 
@@ -387,6 +409,10 @@ proc report_tracks {} {
 
 set y 1.3
 
+# REM_UP and REM_DOWN spines, which the devices on both nets are placed under
+set rem_up_x 88.0
+set rem_down_x 111.0
+
 # Resistor row
 
 # Each left end sits left of every line below it and each right end right of them, so
@@ -416,15 +442,15 @@ skip 0.6
 
 # Row A: first-stage loads and their copies
 
-channel A.sd {VSS DRAIN_REF DRAIN_FB PULLUP_BIAS REM_UP COPY_DOWN REM_DOWN}
+channel A.sd {VSS DRAIN_REF DRAIN_FB PULLUP_BIAS COPY_DOWN}
 strip
 row A
 set x [mos loads nmos 8 4 16 1.0]
 set x [mos copies nmos 8 4 8 [expr {$x + 1.0}]]
-set x [mos subtracts nmos 8 4 2 [expr {$x + 0.6}]]
 set x [mos subtractlast nmos 4 4 1 [expr {$x + 0.6}]]
+set x [mos subtracts nmos 8 4 2 [expr {$x + 0.6}]]
 end_row
-channel A.gate {VSS DRAIN_REF DRAIN_FB PULLUP_BIAS COPY_DOWN REM_UP}
+channel A.gate {{REM_UP REM_DOWN} VSS DRAIN_REF DRAIN_FB COPY_DOWN PULLUP_BIAS}
 
 # Row B: sink mirror, bleed mirror and the injection copy
 
@@ -442,24 +468,27 @@ channel B.gate {SINK_BIAS BLEED_BIAS INJECT_COPY}
 
 # Row C: remainders, stop pair, joining switches and the output pull-downs
 
-channel C.sd {VSS REM_UP REM_DOWN BOOST_UP_BIAS HOLD_DOWN_BIAS HOLD_UP_BIAS PG VIN STOP_TAIL STOP_DIODE PULLUP_GATE DRAIN_FB PULLDOWN_GATE CLAMP_BIAS}
+channel C.sd {VSS PULLDOWN_GATE BOOST_UP_BIAS HOLD_DOWN_BIAS HOLD_UP_BIAS VIN PG STOP_TAIL STOP_DIODE PULLUP_GATE DRAIN_FB CLAMP_BIAS}
 strip
 row C
-set x [mos remainders nmos 1 1 2 1.0]
-set x [mos upsense nmos 4 1 2 [expr {$x + 0.6}]]
-set x [mos holdupsense nmos 4 1 1 [expr {$x + 0.6}]]
-set x [mos boostdown nmos 2.665 1 3 [expr {$x + 0.6}]]
-set x [mos stoppair nmos 4 1 6 [expr {$x + 0.6}]]
+set x [mos stoppair nmos 4 1 6 1.0]
 set x [mos joinlow nmos 2 0.45 2 [expr {$x + 0.6}]]
 set x [mos clampdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos clampsink nmos 10 0.5 6 [expr {$x + 0.6}]]
 set x [mos pulldown nmos 8 16 4 [expr {$x + 0.6}]]
+
+# remainder devices under their spines
+set x [mos remupdiode nmos 1 1 1 [expr {max($x + 0.6, $rem_up_x - 3.3)}]]
+set x [mos upsense nmos 4 1 2 [expr {$x + 0.6}]]
+set x [mos holdupsense nmos 4 1 1 [expr {max($x + 0.6, $rem_down_x - 7.0)}]]
+set x [mos remdowndiode nmos 1 1 1 [expr {$x + 0.6}]]
+set x [mos boostdown nmos 2.665 1 3 [expr {$x + 0.6}]]
 end_row
-channel C.gate {REM_UP REM_DOWN VIN VSTOP PG DRAIN_REF CLAMP_BIAS PULLDOWN_GATE}
+channel C.gate {{REM_UP REM_DOWN} VIN VSTOP PG DRAIN_REF CLAMP_BIAS PULLDOWN_GATE}
 
 # Row D: input pair, IB mirrors, pull-up, boost and stop devices
 
-channel D.sd {VIN TAIL DRAIN_REF DRAIN_FB IB PULLUP_BIAS BLEED_BIAS SINK_BIAS STOP_DIODE REM_UP PG PULLUP_GATE BOOST_UP_BIAS VSTOP}
+channel D.sd {{REM_UP REM_DOWN} VIN TAIL DRAIN_REF DRAIN_FB IB PULLUP_BIAS BLEED_BIAS SINK_BIAS STOP_DIODE PG PULLUP_GATE BOOST_UP_BIAS VSTOP COPY_DOWN}
 set well_base $y
 well_strip
 row D
@@ -475,36 +504,38 @@ set x [tap n $x VIN]
 set x [mos sinkreference pmos 2 4 1 $x]
 set x [mos stopoffset pmos 2 2 1 $x]
 set x [tap n $x VIN]
+set x [mos replica pmos 10 0.45 4 $x]
+
+# MCOPYUP's drain stripe under the REM_UP spine
+set x [tap n [expr {max($x, $rem_up_x - 5.89)}] VIN]
 set x [mos pullmirror pmos 10 2 2 $x]
-set x [mos pullup pmos 10 2 1 $x]
-set x [tap n $x VIN]
 set x [mos boostup pmos 10 0.5 2 $x]
 set x [mos stopgates pmos 16 0.5 2 $x]
+set x [mos stopdiodes pmos 2 0.5 2 $x]
 set x [tap n $x VIN]
-set x [mos replica pmos 10 0.45 4 $x]
+set x [mos pullup pmos 10 2 1 $x]
+set x [mos copydown pmos 4 1 2 $x]
 set x [tap n $x VIN]
 set well_right $x
 end_row
 set pair_top $y
-channel D.gate {TAIL VREF FB IB PULLUP_BIAS BLEED_BIAS PULLUP_GATE BOOST_UP_BIAS STOP_DIODE VSTOP}
+channel D.gate {BOOST_UP_BIAS TAIL VREF FB IB PULLUP_BIAS BLEED_BIAS PULLUP_GATE STOP_DIODE VSTOP COPY_DOWN}
 
 # the input pair sits in its own well on TAIL, its body in the schematic
 set upper_well_base $y
 
 # Row E: injection mirror, the down copy, the holds and the small diodes
 
-channel E.sd {VIN INJECT_BIAS INJECT_COPY COPY_DOWN REM_DOWN VETO_DN VETO_UP HOLD_DOWN_BIAS HOLD_UP_BIAS PG BOOST_UP_BIAS STOP_DIODE CLAMP_BIAS}
+channel E.sd {VIN INJECT_BIAS INJECT_COPY VETO_DN VETO_UP HOLD_DOWN_BIAS HOLD_UP_BIAS PG CLAMP_BIAS}
 well_strip
 row E
 set x [tap n 0.7 VIN]
 set x [mos inject pmos 2 4 20 $x]
 set x [tap n $x VIN]
-set x [mos copydown pmos 4 1 2 $x]
 set x [mos holds pmos 4 1 2 $x]
 set x [mos holddiodes pmos 2 1 2 $x]
 set x [tap n $x VIN]
 set x [mos clamp pmos 2 0.45 1 $x]
-set x [mos stopdiodes pmos 2 0.5 2 $x]
 set x [mos clampmirror pmos 4 0.5 1 $x]
 set x [tap n $x VIN]
 set well_right [expr {max($well_right, $x)}]
@@ -515,7 +546,7 @@ foreach strip_y $well_strips row {D E} {
     draw_well_strip $strip_y $row
 }
 end_row
-channel E.gate {VIN INJECT_BIAS COPY_DOWN HOLD_DOWN_BIAS HOLD_UP_BIAS ENA BOOST_UP_BIAS STOP_DIODE}
+channel E.gate {VIN INJECT_BIAS HOLD_DOWN_BIAS HOLD_UP_BIAS ENA STOP_DIODE}
 
 # Wiring by device
 
@@ -531,11 +562,11 @@ gates loads {DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_REF
 
 # MMIRROR, four 8 um fingers of MSUBTRACTUP and MSENSEDOWN, then MSUBTRACTDOWN and the
 # 4 um finger that brings MSUBTRACTUP to 36 um
-sd copies {PULLUP_BIAS PULLUP_BIAS VSS REM_UP VSS REM_UP VSS COPY_DOWN COPY_DOWN}
+sd copies {PULLUP_BIAS PULLUP_BIAS VSS ^REM_UP VSS ^REM_UP VSS COPY_DOWN COPY_DOWN}
 gates copies {PULLUP_BIAS DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB COPY_DOWN}
-sd subtracts {REM_DOWN VSS REM_DOWN}
+sd subtracts {^REM_DOWN VSS ^REM_DOWN}
 gates subtracts DRAIN_REF
-sd subtractlast {REM_UP VSS}
+sd subtractlast {^REM_UP VSS}
 gates subtractlast DRAIN_FB
 
 # MSINKDIODE (A) and MINJECTSINK (B) as ABBA, then MSTOPTAIL and MREPLICASINK
@@ -554,13 +585,15 @@ gates bleeddiode BLEED_BIAS
 sd bleed [concat [lrepeat 5 VSS VOUT] VSS]
 gates bleed BLEED_BIAS
 
-# MREMUPDIODE and MREMDOWNDIODE, MBOOSTUPMIRROR and MHOLDDOWNSENSE, MHOLDUPSENSE, MBOOSTDOWN
-sd remainders {REM_UP VSS REM_DOWN}
-gates remainders {REM_UP REM_DOWN}
-sd upsense {BOOST_UP_BIAS VSS HOLD_DOWN_BIAS}
+# MBOOSTUPMIRROR and MHOLDDOWNSENSE, MREMUPDIODE, then MHOLDUPSENSE, MREMDOWNDIODE and MBOOSTDOWN
+sd upsense {HOLD_DOWN_BIAS VSS BOOST_UP_BIAS}
 gates upsense REM_UP
+sd remupdiode {VSS ^REM_UP}
+gates remupdiode REM_UP
 sd holdupsense {HOLD_UP_BIAS VSS}
 gates holdupsense REM_DOWN
+sd remdowndiode {VSS ^REM_DOWN}
+gates remdowndiode REM_DOWN
 sd boostdown {VSS PG VSS PG}
 gates boostdown REM_DOWN
 
@@ -592,7 +625,7 @@ sd stopoffset {STOP_DIODE VIN}
 gates stopoffset IB
 
 # MCOPYUP and MPULLUPDIODE, MPULLUP, MBOOSTUP, then MSTOPGATE and MSTOPBOOST
-sd pullmirror {REM_UP VIN PULLUP_BIAS}
+sd pullmirror {PULLUP_BIAS VIN REM_UP}
 gates pullmirror PULLUP_BIAS
 sd pullup {PG VIN}
 gates pullup PULLUP_GATE
@@ -603,12 +636,18 @@ gates stopgates STOP_DIODE
 sd replica {VIN VSTOP VIN VSTOP VIN}
 gates replica VSTOP
 
+# MBOOSTUPDIODE and MSTOPDIODE
+sd stopdiodes {BOOST_UP_BIAS VIN STOP_DIODE}
+gates stopdiodes {BOOST_UP_BIAS STOP_DIODE}
+
 # MINJECTDIODE in the middle of MINJECT
 paired inject VIN [concat [lrepeat 4 {INJECT_COPY INJECT_BIAS}] {{INJECT_BIAS INJECT_BIAS}} [lrepeat 4 {INJECT_COPY INJECT_BIAS}]]
 
-# MCOPYDOWNDIODE and MCOPYDOWN, MHOLDDOWN and MHOLDUP, then their diodes
+# MCOPYDOWNDIODE and MCOPYDOWN
 sd copydown {COPY_DOWN VIN REM_DOWN}
 gates copydown COPY_DOWN
+
+# MHOLDDOWN and MHOLDUP, then their diodes
 sd holds {VETO_DN VIN VETO_UP}
 gates holds {HOLD_DOWN_BIAS HOLD_UP_BIAS}
 sd holddiodes {HOLD_DOWN_BIAS VIN HOLD_UP_BIAS}
@@ -616,9 +655,6 @@ gates holddiodes {HOLD_DOWN_BIAS HOLD_UP_BIAS}
 sd clamp {PG VIN}
 gates clamp ENA
 
-# MBOOSTUPDIODE and MSTOPDIODE, MCLAMPMIRROR
-sd stopdiodes {BOOST_UP_BIAS VIN STOP_DIODE}
-gates stopdiodes {BOOST_UP_BIAS STOP_DIODE}
 sd clampmirror {CLAMP_BIAS VIN}
 gates clampmirror STOP_DIODE
 
@@ -639,21 +675,21 @@ spine BLEED_BIAS 39.0
 spine DRAIN_REF 50.0
 spine DRAIN_FB 55.0
 spine PULLUP_GATE 60.0
-spine COPY_DOWN 64.0
-spine REM_DOWN 68.0
+spine COPY_DOWN 103.5
+spine REM_DOWN $rem_down_x
 spine VSTOP 80.0
 spine VIN 85.0
-spine REM_UP 89.0
-spine BOOST_UP_BIAS 92.0
-spine STOP_TAIL 95.0
+spine REM_UP $rem_up_x
+spine BOOST_UP_BIAS 93.5
+spine STOP_TAIL 31.5
 spine INJECT_BIAS 105.0
-spine VSS 110.0
+spine VSS 134.0
 spine STOP_DIODE 114.0
 spine PG 120.0
 spine VOUT 126.0
 spine CLAMP_BIAS 130.0
-spine HOLD_DOWN_BIAS 134.0
-spine HOLD_UP_BIAS 138.0
+spine HOLD_DOWN_BIAS 91.0
+spine HOLD_UP_BIAS 100.0
 spine VETO_DN 146.0
 spine VETO_UP 152.0
 
