@@ -471,10 +471,10 @@ channel B.gate {SINK_BIAS BLEED_BIAS INJECT_COPY}
 channel C.sd {VSS PULLDOWN_GATE BOOST_UP_BIAS HOLD_DOWN_BIAS HOLD_UP_BIAS VIN PG STOP_TAIL STOP_DIODE PULLUP_GATE DRAIN_FB CLAMP_BIAS}
 strip
 row C
-set x [mos stoppair nmos 4 1 6 1.0]
-set x [mos joinlow nmos 2 0.45 2 [expr {$x + 0.6}]]
-set x [mos clampdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
+set x [mos clampdiode nmos 1 0.5 1 1.0]
 set x [mos clampsink nmos 10 0.5 6 [expr {$x + 0.6}]]
+set x [mos joinlow nmos 2 0.45 2 [expr {$x + 0.6}]]
+set x [mos stoppair nmos 4 1 6 [expr {$x + 0.6}]]
 set x [mos pulldown nmos 8 16 4 [expr {$x + 0.6}]]
 
 # remainder devices under their spines
@@ -507,13 +507,13 @@ set x [tap n $x VIN]
 set x [mos replica pmos 10 0.45 4 $x]
 
 # MCOPYUP's drain stripe under the REM_UP spine
-set x [tap n [expr {max($x, $rem_up_x - 5.89)}] VIN]
+set x [mos pullup pmos 10 2 1 [expr {max($x, $rem_up_x - 9.81)}]]
+set x [tap n $x VIN]
 set x [mos pullmirror pmos 10 2 2 $x]
-set x [mos boostup pmos 10 0.5 2 $x]
 set x [mos stopgates pmos 16 0.5 2 $x]
+set x [mos boostup pmos 10 0.5 2 $x]
 set x [mos stopdiodes pmos 2 0.5 2 $x]
 set x [tap n $x VIN]
-set x [mos pullup pmos 10 2 1 $x]
 set x [mos copydown pmos 4 1 2 $x]
 set x [tap n $x VIN]
 set well_right $x
@@ -687,7 +687,7 @@ spine VSS 134.0
 spine STOP_DIODE 114.0
 spine PG 120.0
 spine VOUT 126.0
-spine CLAMP_BIAS 130.0
+spine CLAMP_BIAS 4.0
 spine HOLD_DOWN_BIAS 91.0
 spine HOLD_UP_BIAS 100.0
 spine VETO_DN 146.0
