@@ -409,7 +409,9 @@ proc report_tracks {} {
 
 set y 1.3
 
-# REM_UP and REM_DOWN spines, which the devices on both nets are placed under
+# REM_UP and REM_DOWN carry well under 1 uA, and in the load step every femtofarad of
+# wiring on REM_UP shows in the overshoot. The devices on both nets are therefore placed
+# in a column under each net's spine, and their stripes climb straight to one track.
 set rem_up_x 88.0
 set rem_down_x 111.0
 
@@ -466,7 +468,7 @@ set x [mos bleed nmos 8 2 10 [expr {$x + 0.6}]]
 end_row
 channel B.gate {SINK_BIAS BLEED_BIAS INJECT_COPY}
 
-# Row C: remainders, stop pair, joining switches and the output pull-downs
+# Row C: clamp sink, joining switches, stop pair, MPULLDOWN and the remainder devices
 
 channel C.sd {VSS PULLDOWN_GATE BOOST_UP_BIAS HOLD_DOWN_BIAS HOLD_UP_BIAS VIN PG STOP_TAIL STOP_DIODE PULLUP_GATE DRAIN_FB CLAMP_BIAS}
 strip
@@ -486,7 +488,7 @@ set x [mos boostdown nmos 2.665 1 3 [expr {$x + 0.6}]]
 end_row
 channel C.gate {{REM_UP REM_DOWN} VIN VSTOP PG DRAIN_REF CLAMP_BIAS PULLDOWN_GATE}
 
-# Row D: input pair, IB mirrors, pull-up, boost and stop devices
+# Row D: input pair, IB mirrors, replica, then the pull-up, boost-up and down copy devices
 
 channel D.sd {{REM_UP REM_DOWN} VIN TAIL DRAIN_REF DRAIN_FB IB PULLUP_BIAS BLEED_BIAS SINK_BIAS STOP_DIODE PG PULLUP_GATE BOOST_UP_BIAS VSTOP COPY_DOWN}
 set well_base $y
@@ -524,7 +526,7 @@ channel D.gate {BOOST_UP_BIAS TAIL VREF FB IB PULLUP_BIAS BLEED_BIAS PULLUP_GATE
 # the input pair sits in its own well on TAIL, its body in the schematic
 set upper_well_base $y
 
-# Row E: injection mirror, the down copy, the holds and the small diodes
+# Row E: injection mirror, the holds and the clamp
 
 channel E.sd {VIN INJECT_BIAS INJECT_COPY VETO_DN VETO_UP HOLD_DOWN_BIAS HOLD_UP_BIAS PG CLAMP_BIAS}
 well_strip
@@ -560,14 +562,14 @@ channel E.gate {VIN INJECT_BIAS HOLD_DOWN_BIAS HOLD_UP_BIAS ENA STOP_DIODE}
 sd loads {DRAIN_REF DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB VSS DRAIN_REF VSS DRAIN_FB DRAIN_FB}
 gates loads {DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_REF DRAIN_FB DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_REF DRAIN_FB DRAIN_REF DRAIN_FB}
 
-# MMIRROR, four 8 um fingers of MSUBTRACTUP and MSENSEDOWN, then MSUBTRACTDOWN and the
-# 4 um finger that brings MSUBTRACTUP to 36 um
+# MMIRROR, four 8 um fingers of MSUBTRACTUP and MSENSEDOWN, then the 4 um finger that
+# brings MSUBTRACTUP to 36 um and MSUBTRACTDOWN
 sd copies {PULLUP_BIAS PULLUP_BIAS VSS ^REM_UP VSS ^REM_UP VSS COPY_DOWN COPY_DOWN}
 gates copies {PULLUP_BIAS DRAIN_REF DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB DRAIN_FB COPY_DOWN}
-sd subtracts {^REM_DOWN VSS ^REM_DOWN}
-gates subtracts DRAIN_REF
 sd subtractlast {^REM_UP VSS}
 gates subtractlast DRAIN_FB
+sd subtracts {^REM_DOWN VSS ^REM_DOWN}
+gates subtracts DRAIN_REF
 
 # MSINKDIODE (A) and MINJECTSINK (B) as ABBA, then MSTOPTAIL and MREPLICASINK
 sd sinks {SINK_BIAS VSS INJECT_BIAS VSS SINK_BIAS}
@@ -624,19 +626,20 @@ gates sinkreference IB
 sd stopoffset {STOP_DIODE VIN}
 gates stopoffset IB
 
-# MCOPYUP and MPULLUPDIODE, MPULLUP, MBOOSTUP, then MSTOPGATE and MSTOPBOOST
-sd pullmirror {PULLUP_BIAS VIN REM_UP}
-gates pullmirror PULLUP_BIAS
-sd pullup {PG VIN}
-gates pullup PULLUP_GATE
-sd boostup {VIN PG VIN}
-gates boostup BOOST_UP_BIAS
-sd stopgates {PULLUP_GATE VIN BOOST_UP_BIAS}
-gates stopgates STOP_DIODE
+# MREPLICA
 sd replica {VIN VSTOP VIN VSTOP VIN}
 gates replica VSTOP
 
-# MBOOSTUPDIODE and MSTOPDIODE
+# MPULLUP, MPULLUPDIODE and MCOPYUP, MSTOPGATE and MSTOPBOOST, MBOOSTUP, then MBOOSTUPDIODE
+# and MSTOPDIODE
+sd pullup {PG VIN}
+gates pullup PULLUP_GATE
+sd pullmirror {PULLUP_BIAS VIN REM_UP}
+gates pullmirror PULLUP_BIAS
+sd stopgates {PULLUP_GATE VIN BOOST_UP_BIAS}
+gates stopgates STOP_DIODE
+sd boostup {VIN PG VIN}
+gates boostup BOOST_UP_BIAS
 sd stopdiodes {BOOST_UP_BIAS VIN STOP_DIODE}
 gates stopdiodes {BOOST_UP_BIAS STOP_DIODE}
 
@@ -652,9 +655,10 @@ sd holds {VETO_DN VIN VETO_UP}
 gates holds {HOLD_DOWN_BIAS HOLD_UP_BIAS}
 sd holddiodes {HOLD_DOWN_BIAS VIN HOLD_UP_BIAS}
 gates holddiodes {HOLD_DOWN_BIAS HOLD_UP_BIAS}
+
+# MCLAMP and MCLAMPMIRROR
 sd clamp {PG VIN}
 gates clamp ENA
-
 sd clampmirror {CLAMP_BIAS VIN}
 gates clampmirror STOP_DIODE
 
