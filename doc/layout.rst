@@ -143,23 +143,23 @@ Error amplifier
 ---------------
 
 ``layout/error_amp.tcl`` draws the error amplifier with the same rows, channels and spines as the
-gain stage. ``make layout`` writes ``build/gds/error_amp.gds``. The cell is 162.9 um by 127.6 um
-(20,796 um2 including the thick-oxide marker). A first draft with the capacitors in a band of their
+gain stage. ``make layout`` writes ``build/gds/error_amp.gds``. The cell is 162.9 um by 124.4 um
+(20,276 um2 including the thick-oxide marker). A first draft with the capacitors in a band of their
 own above the rows took 40,196 um2.
 
 .. figure:: layout_error_amp.png
    :width: 80%
 
-   error_amp as built from ``layout/error_amp.tcl`` of commit 22bffe2, drawn by ``make picture``
+   error_amp as built from ``layout/error_amp.tcl`` of commit fc575ef, drawn by ``make picture``
    (``doc/layout_picture.py``) from ``build/gds/error_amp.gds``. The PNG carries the same note.
 
 From the bottom, the four rhigh resistors lie as six horizontal lines, with RHOLDDOWN and RHOLDUP
 each in two segments joined at their right ends. Above them are three NMOS rows, each over a P+
 strip that joins the guard ring: the loads and their copies, then the sink, bleed and injection
-mirrors, then the remainder mirrors, the stop pair, the joining switches, the clamp and MPULLDOWN.
-Two PMOS rows follow, each over an N+ strip tied to VIN: the input pair with the IB mirrors and the
-pull-up, boost and stop devices, then the injection mirror, the down copy, the holds and the small
-diodes. The input pair has its own N-well on TAIL, which is its body in the schematic.
+mirrors, then the clamp sink, the joining switches, the stop pair, MPULLDOWN and the remainder
+devices. Two PMOS rows follow, each over an N+ strip tied to VIN. The lower one holds the input pair
+with the IB mirrors, the replica and then the pull-up, boost-up and down-copy devices, and the upper
+one the injection mirror, the holds and the clamp. The input pair has its own N-well on TAIL, which is its body in the schematic.
 
 The eight capacitors are placed over the rows, so nothing above Metal4 is used under them. The small
 ones cover the resistors and the NMOS rows, with CHOLDUP stacked on CHOLDDOWN, and the two Miller
@@ -185,7 +185,7 @@ The matched groups are drawn as follows.
   (1.1 um) apart and those of MCROSSREF and MCROSSFB coincide.
 - MMIRROR, MSUBTRACTUP, MSENSEDOWN and MSUBTRACTDOWN copy the loads in the same row with fingers of
   the same size. MMIRROR and MSENSEDOWN take the ends of four MSUBTRACTUP fingers, and the fifth
-  MSUBTRACTUP finger sits beside MSUBTRACTDOWN.
+  MSUBTRACTUP finger sits between them and MSUBTRACTDOWN.
 - MBIAS and MINJECTRETURN take the ends of four MTAIL fingers, and the fifth MTAIL finger shares a
   second diffusion with MBLEEDSOURCE. MINJECTDIODE is centred in the 16 fingers of MINJECT, with a
   dummy on VIN at each end.
@@ -193,6 +193,52 @@ The matched groups are drawn as follows.
   and MINJECTCOPYDIODE and MINJECTMIRROR, are ABBA single fingers too.
 
 Every dummy has its gate, source and drain on one net, so that LVS drops it.
+
+REM_UP, REM_DOWN and BOOST_UP_BIAS are gate nodes of the boost paths in weak inversion, fed with
+well under 1 uA, so their wiring capacitance sets how quickly the boosts start and stop. In the load
+step of the whole regulator the wiring on REM_UP shows directly in the overshoot after the falling
+edge (see below), so we keep these nets short. The devices of each net are placed in one column
+under its spine, from MSUBTRACTUP in row A through MREMUPDIODE, MBOOSTUPMIRROR and MHOLDDOWNSENSE at
+the right end of row C to MCOPYUP in row D, with MSTOPBOOST, MBOOSTUP and MBOOSTUPDIODE beside it.
+REM_DOWN has its own column to the right, so the two nets do not run side by side. The drain stripes
+of MSUBTRACTUP, MSUBTRACTDOWN and the two remainder diodes climb on Metal3 straight over the gate
+pads to the first track of the gate channel above their row, because Metal2 has no room between the
+pads. The script stops if a climbing net is not in that first slot, since the climb would cross the
+tracks below it.
+
+The extraction (``signoff extract signoff/error_amp.toml error_amp``) gives these totals of wiring
+capacitance, summed over every capacitor that touches the net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Earlier placement (commit c57f6ee)
+     - This placement
+   * - REM_UP
+     - 80.9 fF
+     - 23.6 fF
+   * - REM_DOWN
+     - 87.1 fF
+     - 24.6 fF
+   * - BOOST_UP_BIAS
+     - 62.3 fF
+     - 21.1 fF
+   * - PG
+     - 142.5 fF
+     - 130.9 fF
+   * - VOUT
+     - 309.8 fF
+     - 295.7 fF
+   * - DRAIN_FB
+     - 187.0 fF
+     - 181.4 fF
+   * - DRAIN_REF
+     - 148.0 fF
+     - 148.4 fF
+
+REM_UP and REM_DOWN now share 0.05 fF, against 22.6 fF before. The moves lengthened PULLUP_GATE
+from 70.0 to 75.8 fF and VSTOP from 64.5 to 66.3 fF, and shortened the hold, clamp and stop nets.
 
 .. list-table::
    :header-rows: 1
@@ -204,21 +250,21 @@ Every dummy has its gate, source and drain on one net, so that LVS drops it.
    * - LVS, Magic and netgen
      - 77 devices and 30 nets match
    * - Wiring capacitance (Magic, capacitance only)
-     - 1834 fF in all, 142.5 fF on PG and 309.7 fF on VOUT
+     - 1604 fF in all, 130.9 fF on PG and 295.7 fF on VOUT
    * - LU.b and wide-metal spacing, ``layout/rules.py``
      - no violation
    * - pg_low on the extracted error amplifier with the pass array's schematic
      - 0.2 nV (slow_cold) to 0.44 mV (fast_hot), limit 0.15 V, no mismatch samples
 
-The checks come from ``signoff run signoff/error_amp.toml`` on commit b341785 (18 s of wall time on
+The checks come from ``signoff run signoff/error_amp.toml`` on commit fc575ef (16 s of wall time on
 the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps 100
 mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
 (``bench/error_amp_step.sp``) loads PG with the pass array, which stays schematic, so signoff
 reports the figure as met on the schematic and leaves the row open.
 
 The step bench run on the extracted cell (``signoff sim signoff/error_amp.toml error_amp_step``) and
-on the schematic (``signoff sim signoff/crossldo.toml error_amp_step``) agrees within 5% at every
-corner.
+on the schematic (``signoff sim signoff/crossldo.toml error_amp_step --schematic``), both on commit
+fc575ef, agrees within 6% at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -229,30 +275,45 @@ corner.
      - PG high (V), both
      - Peak VIN current (uA), schematic / extracted
    * - tt
-     - 5.76 / 5.53
-     - 0.589 / 0.580
+     - 5.31 / 5.03
+     - 0.545 / 0.538
      - 1.440
      - 195 / 189
    * - slow_cold
-     - 3.72 / 3.68
-     - 0.430 / 0.417
+     - 3.43 / 3.30
+     - 0.398 / 0.387
      - 0.962
-     - 145 / 142
+     - 146 / 143
    * - slow_hot
-     - 4.15 / 4.02
-     - 0.578 / 0.578
+     - 3.73 / 3.58
+     - 0.524 / 0.523
      - 1.260
-     - 151 / 151
+     - 151 / 147
    * - fast_cold
-     - 6.86 / 6.58
-     - 0.540 / 0.531
+     - 6.46 / 6.09
+     - 0.510 / 0.502
      - 1.622
-     - 224 / 219
+     - 226 / 219
    * - fast_hot
-     - 5.89 / 5.75
-     - 0.716 / 0.713
+     - 5.46 / 5.26
+     - 0.665 / 0.662
      - 1.885
-     - 196 / 191
+     - 196 / 190
+
+The load step of the whole regulator on the three extracted cells (``signoff sim
+signoff/crossldo.toml load_step --corner tt``) shows what the shorter REM_UP does. The overshoot
+after the 50 to 0 mA edge falls from 254 mV with the earlier placement to 141 mV, against 178 mV on
+the schematics. The regulator does not settle after that edge, though. VOUT stays about 72 mV high
+until the run ends at 28 us, with REM_UP resting between 0.3 and 0.7 V and both veto outputs partly
+asserted (read from a copy of the deck that saves those nodes), so function_typical reads 71 mV
+against its limit of 24 mV and recovery gives no value. The earlier placement met both at tt (5.8
+mV, recovery in 2.3 us). Copies of this run's deck with a capacitor added from REM_UP to VSS, run in
+ngspice outside signoff, settled with 15 fF (overshoot 213 mV, recovery 4.1 us), 30 fF (281 mV, 2.7
+us) and 57 fF (275 mV, 2.6 us). None of the three meets both the 220 mV overshoot limit and the 3 us
+recovery limit. Adding 54 fF on HOLD_DOWN_BIAS and 57 fF on HOLD_UP_BIAS instead left VOUT high.
+Whether the regulator settles therefore depends on REM_UP's capacitance, which is a question for the
+circuit rather than the layout. The layout keeps the short REM_UP, and the load step has been run at
+tt only.
 
 Transconductor
 --------------
