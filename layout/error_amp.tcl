@@ -409,8 +409,8 @@ proc report_tracks {} {
 
 set y 1.3
 
-# REM_UP and REM_DOWN carry well under 1 uA, and in the load step every femtofarad of
-# wiring on REM_UP shows in the overshoot. The devices on both nets are therefore placed
+# REM_UP and REM_DOWN carry well under 1 uA, so their wiring sets how quickly the boosts
+# react, and REM_UP's shows in the regulator's load step. The devices on both nets are placed
 # in a column under each net's spine, and their stripes climb straight to one track.
 set rem_up_x 88.0
 set rem_down_x 111.0
@@ -507,6 +507,7 @@ set x [mos sinkreference pmos 2 4 1 $x]
 set x [mos stopoffset pmos 2 2 1 $x]
 set x [tap n $x VIN]
 set x [mos replica pmos 10 0.45 4 $x]
+set x [tap n $x VIN]
 
 # MCOPYUP's drain stripe under the REM_UP spine
 set x [mos pullup pmos 10 2 1 [expr {max($x, $rem_up_x - 9.81)}]]
