@@ -165,7 +165,7 @@ Area
 The gain stage, the error amplifier and the transconductor are drawn (``doc/layout.rst``). The gain
 stage is 63.0 um by 99.3 um, 6259 um2 with its guard ring, from ``signoff run signoff/gain_stage.toml``
 on commit ff2e9f9. The error amplifier is 162.9 um by 124.4 um, 20,276 um2 with its guard ring, from
-``signoff run signoff/error_amp.toml`` on commit fc575ef, with its capacitors over the device rows.
+``signoff run signoff/error_amp.toml`` on commit fbfd344, with its capacitors over the device rows.
 The transconductor with its coupling is 70.5 um by 131.9 um, 9301 um2 with its guard ring, from
 ``signoff run signoff/transconductor.toml`` on commit 3884e2a. The other cells are not drawn yet. The
 device area, summed from the netlists by ``doc/area.py`` (gate W x L, MIM plate and rhigh body) on

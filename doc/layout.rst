@@ -150,7 +150,7 @@ own above the rows took 40,196 um2.
 .. figure:: layout_error_amp.png
    :width: 80%
 
-   error_amp as built from ``layout/error_amp.tcl`` of commit fc575ef, drawn by ``make picture``
+   error_amp as built from ``layout/error_amp.tcl`` of commit fbfd344, drawn by ``make picture``
    (``doc/layout_picture.py``) from ``build/gds/error_amp.gds``. The PNG carries the same note.
 
 From the bottom, the four rhigh resistors lie as six horizontal lines, with RHOLDDOWN and RHOLDUP
@@ -256,7 +256,7 @@ from 70.0 to 75.8 fF and VSTOP from 64.5 to 66.3 fF, and shortened the hold, cla
    * - pg_low on the extracted error amplifier with the pass array's schematic
      - 0.2 nV (slow_cold) to 0.44 mV (fast_hot), limit 0.15 V, no mismatch samples
 
-The checks come from ``signoff run signoff/error_amp.toml`` on commit fc575ef (16 s of wall time on
+The checks come from ``signoff run signoff/error_amp.toml`` on commit fbfd344 (16 s of wall time on
 the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps 100
 mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
 (``bench/error_amp_step.sp``) loads PG with the pass array, which stays schematic, so signoff
@@ -301,19 +301,66 @@ fc575ef, agrees within 6% at every corner.
      - 196 / 190
 
 The load step of the whole regulator on the three extracted cells (``signoff sim
-signoff/crossldo.toml load_step --corner tt``) shows what the shorter REM_UP does. The overshoot
-after the 50 to 0 mA edge falls from 254 mV with the earlier placement to 141 mV, against 178 mV on
-the schematics. The regulator does not settle after that edge, though. VOUT stays about 72 mV high
-until the run ends at 28 us, with REM_UP resting between 0.3 and 0.7 V and both veto outputs partly
-asserted (read from a copy of the deck that saves those nodes), so function_typical reads 71 mV
-against its limit of 24 mV and recovery gives no value. The earlier placement met both at tt (5.8
-mV, recovery in 2.3 us). Copies of this run's deck with a capacitor added from REM_UP to VSS, run in
-ngspice outside signoff, settled with 15 fF (overshoot 213 mV, recovery 4.1 us), 30 fF (281 mV, 2.7
-us) and 57 fF (275 mV, 2.6 us). None of the three meets both the 220 mV overshoot limit and the 3 us
-recovery limit. Adding 54 fF on HOLD_DOWN_BIAS and 57 fF on HOLD_UP_BIAS instead left VOUT high.
-Whether the regulator settles therefore depends on REM_UP's capacitance, which is a question for the
-circuit rather than the layout. The layout keeps the short REM_UP, and the load step has been run at
-tt only.
+signoff/crossldo.toml load_step --corner CORNER``, with the error amplifier of commit c57f6ee and of
+commit fc575ef) does not simply improve with the shorter REM_UP. At tt the overshoot after the 50 to
+0 mA edge falls from 254 mV to 141 mV, against 178 mV on the schematics, but the regulator then does
+not settle. VOUT stays about 72 mV high until the run ends at 28 us, with REM_UP resting between 0.3
+and 0.7 V and both veto outputs partly asserted (read from a copy of the deck that saves those
+nodes). At slow_cold the shorter REM_UP helps, and at fast_cold both placements fail to settle. The
+final commit fbfd344 adds one VIN tap to the layout of fc575ef and was not run in the load step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Placement
+     - function_typical (mV, at most 24)
+     - Undershoot (mV, at most 200)
+     - Overshoot (mV, at most 220)
+     - Recovery (us, at most 3)
+   * - tt
+     - earlier
+     - 5.8
+     - 253
+     - 254
+     - 2.3
+   * - tt
+     - this
+     - 71.1
+     - 253
+     - 141
+     - no value
+   * - slow_cold
+     - earlier
+     - 28.6
+     - 448
+     - 119
+     - no value
+   * - slow_cold
+     - this
+     - 6.8
+     - 168
+     - 175
+     - 6.5
+   * - fast_cold
+     - earlier
+     - 88.5
+     - 167
+     - 205
+     - no value
+   * - fast_cold
+     - this
+     - 102.3
+     - 586
+     - 118
+     - no value
+
+Copies of the tt deck of this placement with a capacitor added from REM_UP to VSS, run in ngspice
+outside signoff, settled with 15 fF (overshoot 213 mV, recovery 4.1 us), 30 fF (281 mV, 2.7 us) and
+57 fF (275 mV, 2.6 us), so none of them meets both the overshoot and the recovery limit. Adding 54
+fF on HOLD_DOWN_BIAS and 57 fF on HOLD_UP_BIAS instead left VOUT high. Whether the regulator settles
+therefore turns on tens of femtofarads at REM_UP, which is a question for the circuit rather than
+the layout. The layout keeps the short REM_UP. The load step was not run at slow_hot and fast_hot.
 
 Transconductor
 --------------
