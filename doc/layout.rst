@@ -256,7 +256,7 @@ from 70.0 to 75.8 fF and VSTOP from 64.5 to 66.3 fF, and shortened the hold, cla
    * - pg_low on the extracted error amplifier with the pass array's schematic
      - 0.2 nV (slow_cold) to 0.44 mV (fast_hot), limit 0.15 V, no mismatch samples
 
-The checks come from ``signoff run signoff/error_amp.toml`` on commit fbfd344 (16 s of wall time on
+The checks come from ``signoff run signoff/error_amp.toml`` on commit fbfd344 (13 s of wall time on
 the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps 100
 mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
 (``bench/error_amp_step.sp``) loads PG with the pass array, which stays schematic, so signoff
