@@ -69,7 +69,7 @@ proc skip {height} {
 
 array set device {}
 
-proc mos {name type w l nf x} {
+proc mos {name type w l nf x {joined 0}} {
     global row_name row_base row_top device
     set parameters [sg13g2::sg13_hv_${type}_defaults]
     dict set parameters w $w
@@ -77,6 +77,10 @@ proc mos {name type w l nf x} {
     dict set parameters nf $nf
     dict set parameters topc 1
     dict set parameters botc 0
+    if {$joined} {
+        dict set parameters conn_gates 1
+        dict set parameters viagate 0
+    }
     box [um $x] [um $row_base] [um $x] [um $row_base]
     magic::gencell sg13g2::sg13_hv_$type $name {*}$parameters
     select cell $name
@@ -176,6 +180,18 @@ proc gates {name nets} {
         rise [gate_x $name $f] [dict get $d pad] "[dict get $d row].gate" $net
         incr f
     }
+}
+
+# one rise for gates that the generator joins on Metal1
+proc joined_gate {name f net} {
+    global device
+    set d $device($name)
+    set x [gate_x $name $f]
+    set y [dict get $d pad]
+    rect m1 [expr {$x - 0.3}] [expr {$y - 0.11}] [expr {$x + 0.3}] [expr {$y + 0.11}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.105}] [expr {$x + 0.16}] [expr {$y + 0.105}]
+    via via1 $x $y
+    rise $x $y "[dict get $d row].gate" $net
 }
 
 # Taps
@@ -360,7 +376,7 @@ end_row
 channel A.gate {{SINK KEEP_MID} {ENA KEEP_BIAS} RESTORE}
 
 # copy diodes and subtract devices, interdigitated about the centre line
-channel B.sd {VSS PREM NREM PCOPY NCOPY}
+channel B.sd {PREM {} NREM {} PCOPY NCOPY VSS}
 row B
 set x [tap p [expr {$centre - 18.54}] VSS]
 set x [mos dummyb1 nmos 6 2 1 [expr {$x + 0.6}]]
@@ -376,7 +392,7 @@ end_row
 channel B.gate {VSS NCOPY PCOPY}
 
 # keepers, enables, vetoes, remainder diodes and boost sinks either side of the pull-down
-channel C.sd {VSS {PREM NREM} BOOST VIN {PG PULLUP_BIAS}}
+channel C.sd {{PREM NREM} {} VSS BOOST VIN {PG PULLUP_BIAS}}
 row C
 set x [tap p [expr {$centre - 29.8}] VSS]
 set x [mos keepdown nmos 0.5 0.5 1 [expr {$x + 0.6}]]
@@ -385,7 +401,7 @@ set x [mos vetodown nmos 5 1 4 [expr {$x + 0.6}]]
 set x [mos premdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos boostdown nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
-set x [mos pulldown nmos 1 0.5 30 [expr {$x + 0.6}]]
+set x [mos pulldown nmos 1 0.5 30 [expr {$x + 0.6}] 1]
 set x [tap p [expr {$x + 0.6}] VSS]
 set x [mos boostup nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [mos nremdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
@@ -395,10 +411,11 @@ set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos pullupmirror nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel C.gate {{VETO_DN VETO_UP} ENA_N {PREM NREM} KEEP_BIAS}
+channel C.gate {{VETO_DN VETO_UP} ENA_N KEEP_BIAS NREM {} PREM}
 
 # input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end
-channel D.sd {VIN CS PREM NREM PCOPY NCOPY}
+channel D.sd {{} NREM {} VIN CS PCOPY NCOPY}
+set track(D.sd,PREM) $track(C.gate,PREM)
 row D
 set well_base $row_base
 set x [tap n [expr {$centre - 17.88}] VIN]
@@ -518,7 +535,7 @@ sd keepup {VIN NREM}
 gates keepup KEEP_BIAS
 
 sd pulldown [concat [lrepeat 15 VSS PG] VSS]
-gates pulldown PREM
+joined_gate pulldown 14 PREM
 sd pullupmirror {VSS PULLUP_BIAS}
 gates pullupmirror NREM
 
