@@ -69,7 +69,7 @@ proc skip {height} {
 
 array set device {}
 
-proc mos {name type w l nf x {joined 0}} {
+proc mos {name type w l nf x {options {}}} {
     global row_name row_base row_top device
     set parameters [sg13g2::sg13_hv_${type}_defaults]
     dict set parameters w $w
@@ -77,10 +77,7 @@ proc mos {name type w l nf x {joined 0}} {
     dict set parameters nf $nf
     dict set parameters topc 1
     dict set parameters botc 0
-    if {$joined} {
-        dict set parameters conn_gates 1
-        dict set parameters viagate 0
-    }
+    set parameters [dict merge $parameters $options]
     box [um $x] [um $row_base] [um $x] [um $row_base]
     magic::gencell sg13g2::sg13_hv_$type $name {*}$parameters
     select cell $name
@@ -156,15 +153,23 @@ proc rise {x from channel net} {
     via via2 $x $y
 }
 
-# source and drain nets by stripe
+# source and drain nets by stripe; a stripe marked - is wired by lift
 proc sd {name nets} {
     global device
     set d $device($name)
     set k 0
     foreach net $nets {
-        drop [stripe_x $name $k] [dict get $d middle] "[dict get $d row].sd" $net
+        if {$net ne "-"} {
+            drop [stripe_x $name $k] [dict get $d middle] "[dict get $d row].sd" $net
+        }
         incr k
     }
+}
+
+# a stripe that rises past the gates to a channel above the row
+proc lift {name k channel net} {
+    global device
+    rise [stripe_x $name $k] [dict get $device($name) middle] $channel $net
 }
 
 # gate nets by finger, or one net for every finger; the generator's joined gates break
@@ -376,23 +381,23 @@ end_row
 channel A.gate {{SINK KEEP_MID} {ENA KEEP_BIAS} RESTORE}
 
 # copy diodes and subtract devices, interdigitated about the centre line
-channel B.sd {PREM {} NREM {} PCOPY NCOPY VSS}
+channel B.sd {PCOPY NCOPY VSS}
 row B
 set x [tap p [expr {$centre - 18.54}] VSS]
 set x [mos dummyb1 nmos 6 2 1 [expr {$x + 0.6}]]
-set x [mos psubtract1 nmos 6 2 2 [expr {$x + 0.6}]]
-set x [mos nsubtract1 nmos 6 2 2 [expr {$x + 0.6}]]
+set x [mos nsubtract1 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10}]
+set x [mos psubtract1 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10}]
 set x [mos ncopydiode nmos 2 2 1 [expr {$x + 0.6}]]
 set x [mos pcopydiode nmos 2 2 1 [expr {$x + 0.6}]]
-set x [mos nsubtract2 nmos 6 2 2 [expr {$x + 0.6}]]
-set x [mos psubtract2 nmos 6 2 2 [expr {$x + 0.6}]]
+set x [mos psubtract2 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10}]
+set x [mos nsubtract2 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10}]
 set x [mos dummyb2 nmos 6 2 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
 channel B.gate {VSS NCOPY PCOPY}
 
 # keepers, enables, vetoes, remainder diodes and boost sinks either side of the pull-down
-channel C.sd {{PREM NREM} {} VSS BOOST VIN {PG PULLUP_BIAS}}
+channel C.sd {PREM {} {} NREM {} VSS BOOST VIN {PG PULLUP_BIAS}}
 row C
 set x [tap p [expr {$centre - 29.8}] VSS]
 set x [mos keepdown nmos 0.5 0.5 1 [expr {$x + 0.6}]]
@@ -401,7 +406,7 @@ set x [mos vetodown nmos 5 1 4 [expr {$x + 0.6}]]
 set x [mos premdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos boostdown nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
-set x [mos pulldown nmos 1 0.5 30 [expr {$x + 0.6}] 1]
+set x [mos pulldown nmos 1 0.5 30 [expr {$x + 0.6}] {conn_gates 1 viagate 0}]
 set x [tap p [expr {$x + 0.6}] VSS]
 set x [mos boostup nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [mos nremdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
@@ -498,18 +503,22 @@ gates restoren RESTORE
 # PSUBTRACT, NSUBTRACT, NCOPYDIODE, PCOPYDIODE, NSUBTRACT, PSUBTRACT; end dummies on VSS
 sd dummyb1 {VSS VSS}
 gates dummyb1 VSS
-sd psubtract1 {VSS PREM VSS}
-gates psubtract1 NCOPY
-sd nsubtract1 {VSS NREM VSS}
+sd nsubtract1 {VSS - VSS}
+lift nsubtract1 1 C.sd NREM
 gates nsubtract1 PCOPY
+sd psubtract1 {VSS - VSS}
+lift psubtract1 1 C.sd PREM
+gates psubtract1 NCOPY
 sd ncopydiode {VSS NCOPY}
 gates ncopydiode NCOPY
 sd pcopydiode {PCOPY VSS}
 gates pcopydiode PCOPY
-sd nsubtract2 {VSS NREM VSS}
-gates nsubtract2 PCOPY
-sd psubtract2 {VSS PREM VSS}
+sd psubtract2 {VSS - VSS}
+lift psubtract2 1 C.sd PREM
 gates psubtract2 NCOPY
+sd nsubtract2 {VSS - VSS}
+lift nsubtract2 1 C.sd NREM
+gates nsubtract2 PCOPY
 sd dummyb2 {VSS VSS}
 gates dummyb2 VSS
 
