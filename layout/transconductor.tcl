@@ -394,10 +394,10 @@ set x [mos nsubtract2 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10}]
 set x [mos dummyb2 nmos 6 2 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel B.gate {VSS NCOPY PCOPY}
+channel B.gate {VSS NCOPY PCOPY {} {} PREM {} {} NREM}
 
 # keepers, enables, vetoes, remainder diodes and boost sinks either side of the pull-down
-channel C.sd {PREM {} {} NREM {} VSS BOOST VIN {PG PULLUP_BIAS}}
+channel C.sd {VSS BOOST VIN {PG PULLUP_BIAS} {} {PREM NREM}}
 row C
 set x [tap p [expr {$centre - 29.8}] VSS]
 set x [mos keepdown nmos 0.5 0.5 1 [expr {$x + 0.6}]]
@@ -416,10 +416,10 @@ set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos pullupmirror nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel C.gate {{VETO_DN VETO_UP} ENA_N KEEP_BIAS NREM {} PREM}
+channel C.gate {{VETO_DN VETO_UP} ENA_N KEEP_BIAS NREM {} {} PREM}
 
 # input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end
-channel D.sd {{} NREM {} VIN CS PCOPY NCOPY}
+channel D.sd {{} {} NREM {} VIN CS PCOPY NCOPY}
 set track(D.sd,PREM) $track(C.gate,PREM)
 row D
 set well_base $row_base
@@ -504,20 +504,20 @@ gates restoren RESTORE
 sd dummyb1 {VSS VSS}
 gates dummyb1 VSS
 sd nsubtract1 {VSS - VSS}
-lift nsubtract1 1 C.sd NREM
+lift nsubtract1 1 B.gate NREM
 gates nsubtract1 PCOPY
 sd psubtract1 {VSS - VSS}
-lift psubtract1 1 C.sd PREM
+lift psubtract1 1 B.gate PREM
 gates psubtract1 NCOPY
 sd ncopydiode {VSS NCOPY}
 gates ncopydiode NCOPY
 sd pcopydiode {PCOPY VSS}
 gates pcopydiode PCOPY
 sd psubtract2 {VSS - VSS}
-lift psubtract2 1 C.sd PREM
+lift psubtract2 1 B.gate PREM
 gates psubtract2 NCOPY
 sd nsubtract2 {VSS - VSS}
-lift nsubtract2 1 C.sd NREM
+lift nsubtract2 1 B.gate NREM
 gates nsubtract2 PCOPY
 sd dummyb2 {VSS VSS}
 gates dummyb2 VSS
