@@ -91,9 +91,14 @@ proc mos {name type w l nf x {options {}}} {
         set margin 0.18
     }
     set middle [expr {$y0 + $margin + $w / 2.0}]
+    set bare {}
+    if {$nf == 1} {
+        if {![dict get $parameters viadrn]} {lappend bare 0}
+        if {![dict get $parameters viasrc]} {lappend bare 1}
+    }
     set device($name) [dict create type $type w $w l $l nf $nf x0 $x0 y0 $y0 x1 $x1 y1 $y1 \
         row $row_name edge $edge pitch [expr {$l + 0.38}] middle $middle \
-        pad [expr {$middle + $w / 2.0 + 0.22}]]
+        pad [expr {$middle + $w / 2.0 + 0.22}] bare $bare]
     if {$y1 > $row_top} {
         set row_top $y1
     }
@@ -159,8 +164,14 @@ proc sd {name nets} {
     set d $device($name)
     set k 0
     foreach net $nets {
-        if {$net ne "-"} {
-            drop [stripe_x $name $k] [dict get $d middle] "[dict get $d row].sd" $net
+        set x [stripe_x $name $k]
+        if {$net eq "-"} {
+        } elseif {$k in [dict get $d bare]} {
+            set y [expr {[dict get $d middle] - [dict get $d w] / 2.0 + 0.25}]
+            via via1 $x $y
+            drop $x [expr {$y + 0.15}] "[dict get $d row].sd" $net
+        } else {
+            drop $x [dict get $d middle] "[dict get $d row].sd" $net
         }
         incr k
     }
@@ -426,8 +437,9 @@ set well_base $row_base
 set x [tap n [expr {$centre - 17.88}] VIN]
 set x [mos dummyd1 pmos 4 1 1 $x]
 set pair_names {}
-foreach unit {prem1 nrem1 prem2 nrem2 pcopy ncopy nrem3 prem3 nrem4 prem4} {
-    set x [mos $unit pmos 4 1 1 $x]
+foreach unit {prem1 nrem1 prem2 nrem2 pcopy ncopy nrem3 prem3 nrem4 prem4} \
+    bare {viasrc viasrc viasrc viasrc viasrc viadrn viadrn viadrn viadrn viadrn} {
+    set x [mos $unit pmos 4 1 1 $x [list $bare 0]]
     lappend pair_names $unit
 }
 set x [mos dummyd2 pmos 4 1 1 $x]
