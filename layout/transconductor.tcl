@@ -427,7 +427,7 @@ set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos pullupmirror nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel C.gate {{VETO_DN VETO_UP} ENA_N KEEP_BIAS NREM {} {} PREM}
+channel C.gate {ENA_N KEEP_BIAS {} {VETO_DN VETO_UP} {NREM PREM}}
 
 # input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end
 channel D.sd {{} {} NREM {} VIN CS PCOPY NCOPY}
@@ -541,9 +541,20 @@ gates offdown ENA_N
 sd vetodown {VSS PREM VSS PREM VSS}
 gates vetodown VETO_DN
 sd premdiode {VSS PREM}
-gates premdiode PREM
 sd boostdown {BOOST VSS}
-gates boostdown PREM
+
+# The remainder diode's gate, its drain and the boost sink's gate meet on a Metal2 strap just
+# above the two devices, so PREM's gate track need not reach them.
+set strap [expr {[dict get $device(boostdown) pad] + 0.35}]
+set diode_gate [gate_x premdiode 0]
+set diode_drain [stripe_x premdiode 1]
+set diode_pad [dict get $device(premdiode) pad]
+rect m2 [expr {$diode_drain - 0.14}] [dict get $device(premdiode) middle] [expr {$diode_drain + 0.14}] [expr {$diode_pad + 0.1}]
+rect m2 [expr {$diode_gate - 0.14}] [expr {$diode_pad - 0.1}] [expr {$diode_drain + 0.14}] [expr {$diode_pad + 0.1}]
+rect m2 [expr {$diode_gate - 0.14}] [expr {$diode_pad - 0.1}] [expr {$diode_gate + 0.14}] [expr {$strap + 0.14}]
+set sink_gate [gate_x boostdown 0]
+rect m2 [expr {$sink_gate - 0.14}] [expr {[dict get $device(boostdown) pad] - 0.1}] [expr {$sink_gate + 0.14}] [expr {$strap + 0.14}]
+rect m2 [expr {$diode_gate - 0.14}] [expr {$strap - 0.14}] [expr {$sink_gate + 0.14}] [expr {$strap + 0.14}]
 sd boostup {VSS BOOST}
 gates boostup NREM
 sd nremdiode {NREM VSS}
