@@ -198,16 +198,19 @@ proc gates {name nets} {
     }
 }
 
-# one rise for gates that the generator joins on Metal1
-proc joined_gate {name f net} {
+# gates that the generator joins on Metal1 climb at one finger to a spine passing overhead
+proc joined_gate {name f} {
     global device
     set d $device($name)
     set x [gate_x $name $f]
     set y [dict get $d pad]
     rect m1 [expr {$x - 0.3}] [expr {$y - 0.11}] [expr {$x + 0.3}] [expr {$y + 0.11}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.105}] [expr {$x + 0.16}] [expr {$y + 0.105}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.105}] [expr {$x + 0.16}] [expr {$y + 0.35}]
     via via1 $x $y
-    rise $x $y "[dict get $d row].gate" $net
+    via via2 $x $y
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via3 $x $y
+    return $x
 }
 
 # Taps
@@ -550,7 +553,7 @@ set diode_gate [gate_x premdiode 0]
 set diode_drain [stripe_x premdiode 1]
 set diode_pad [dict get $device(premdiode) pad]
 rect m2 [expr {$diode_drain - 0.14}] [dict get $device(premdiode) middle] [expr {$diode_drain + 0.14}] [expr {$diode_pad + 0.1}]
-rect m2 [expr {$diode_gate - 0.14}] [expr {$diode_pad - 0.1}] [expr {$diode_drain + 0.14}] [expr {$diode_pad + 0.1}]
+rect m2 [expr {$diode_gate - 0.14}] [expr {$diode_pad - 0.145}] [expr {$diode_drain + 0.14}] [expr {$diode_pad + 0.1}]
 rect m2 [expr {$diode_gate - 0.14}] [expr {$diode_pad - 0.1}] [expr {$diode_gate + 0.14}] [expr {$strap + 0.14}]
 set sink_gate [gate_x boostdown 0]
 rect m2 [expr {$sink_gate - 0.14}] [expr {[dict get $device(boostdown) pad] - 0.1}] [expr {$sink_gate + 0.14}] [expr {$strap + 0.14}]
@@ -567,7 +570,7 @@ sd keepup {VIN NREM}
 gates keepup KEEP_BIAS
 
 sd pulldown [concat [lrepeat 15 VSS PG] VSS]
-joined_gate pulldown 14 PREM
+set pulldown_gate [joined_gate pulldown 1]
 sd pullupmirror {VSS PULLUP_BIAS}
 gates pullupmirror NREM
 
@@ -624,7 +627,7 @@ spine VSS 14.0
 spine VIN 15.0
 spine VETO_DN 17.0
 spine IB 19.0
-spine PREM 21.0
+spine PREM $pulldown_gate
 spine SINK 23.0
 spine ENA_N 25.0
 spine TAIL_BIAS 27.0
