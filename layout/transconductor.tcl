@@ -91,10 +91,12 @@ proc mos {name type w l nf x {options {}}} {
         set margin 0.18
     }
     set middle [expr {$y0 + $margin + $w / 2.0}]
+    # stripes left without vias by the generator, drains even and sources odd
     set bare {}
-    if {$nf == 1} {
-        if {![dict get $parameters viadrn]} {lappend bare 0}
-        if {![dict get $parameters viasrc]} {lappend bare 1}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {![dict get $parameters [expr {$k % 2 ? "viasrc" : "viadrn"}]]} {
+            lappend bare $k
+        }
     }
     set device($name) [dict create type $type w $w l $l nf $nf x0 $x0 y0 $y0 x1 $x1 y1 $y1 \
         row $row_name edge $edge pitch [expr {$l + 0.38}] middle $middle \
@@ -180,7 +182,15 @@ proc sd {name nets} {
 # a stripe that rises past the gates to a channel above the row
 proc lift {name k channel net} {
     global device
-    rise [stripe_x $name $k] [dict get $device($name) middle] $channel $net
+    set d $device($name)
+    set x [stripe_x $name $k]
+    if {$k in [dict get $d bare]} {
+        set y [expr {[dict get $d middle] + [dict get $d w] / 2.0 - 0.25}]
+        via via1 $x $y
+        rise $x [expr {$y - 0.05}] $channel $net
+    } else {
+        rise $x [dict get $d middle] $channel $net
+    }
 }
 
 # gate nets by finger, or one net for every finger; the generator's joined gates break
@@ -399,12 +409,12 @@ channel B.sd {PCOPY NCOPY VSS}
 row B
 set x [tap p [expr {$centre - 18.54}] VSS]
 set x [mos dummyb1 nmos 6 2 1 [expr {$x + 0.6}]]
-set x [mos nsubtract1 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10}]
-set x [mos psubtract1 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10}]
+set x [mos nsubtract1 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10 viasrc 0}]
+set x [mos psubtract1 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10 viasrc 0}]
 set x [mos ncopydiode nmos 2 2 1 [expr {$x + 0.6}]]
 set x [mos pcopydiode nmos 2 2 1 [expr {$x + 0.6}]]
-set x [mos psubtract2 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10}]
-set x [mos nsubtract2 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10}]
+set x [mos psubtract2 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10 viasrc 0}]
+set x [mos nsubtract2 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10 viasrc 0}]
 set x [mos dummyb2 nmos 6 2 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
@@ -416,7 +426,7 @@ row C
 set x [tap p [expr {$centre - 29.8}] VSS]
 set x [mos keepdown nmos 0.5 0.5 1 [expr {$x + 0.6}]]
 set x [mos offdown nmos 1 0.5 1 [expr {$x + 0.6}]]
-set x [mos vetodown nmos 5 1 4 [expr {$x + 0.6}]]
+set x [mos vetodown nmos 5 1 4 [expr {$x + 0.6}] {viasrc 0}]
 set x [mos premdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos boostdown nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
@@ -424,7 +434,7 @@ set x [mos pulldown nmos 1 0.5 30 [expr {$x + 0.6}] {conn_gates 1 viagate 0}]
 set x [tap p [expr {$x + 0.6}] VSS]
 set x [mos boostup nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [mos nremdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
-set x [mos vetoup nmos 5 1 4 [expr {$x + 0.6}]]
+set x [mos vetoup nmos 5 1 4 [expr {$x + 0.6}] {viasrc 0}]
 set x [mos offup nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos pullupmirror nmos 2 0.5 1 [expr {$x + 0.6}]]
