@@ -421,11 +421,11 @@ end_row
 channel B.gate {VSS NCOPY PCOPY {} {} PREM {} {} NREM}
 
 # keepers, enables, vetoes, remainder diodes and boost sinks either side of the pull-down
-channel C.sd {VSS BOOST VIN {PG PULLUP_BIAS} {} {PREM NREM}}
+channel C.sd {VSS BOOST VIN {PG PULLUP_BIAS} {} {PREM.left NREM}}
 row C
 set x [tap p [expr {$centre - 29.8}] VSS]
-set x [mos keepdown nmos 0.5 0.5 1 [expr {$x + 0.6}]]
-set x [mos offdown nmos 1 0.5 1 [expr {$x + 0.6}]]
+set x [mos keepdown nmos 0.5 0.5 1 [expr {$x + 0.6}] {viasrc 0}]
+set x [mos offdown nmos 1 0.5 1 [expr {$x + 0.6}] {viasrc 0}]
 set x [mos vetodown nmos 5 1 4 [expr {$x + 0.6}] {viasrc 0}]
 set x [mos premdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos boostdown nmos 2 0.5 1 [expr {$x + 0.6}]]
@@ -440,7 +440,7 @@ set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos pullupmirror nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel C.gate {ENA_N KEEP_BIAS {} {VETO_DN VETO_UP} {NREM PREM}}
+channel C.gate {ENA_N KEEP_BIAS {} {} {VETO_DN VETO_UP} {NREM PREM}}
 
 # input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end
 channel D.sd {{} {} NREM {} VIN CS PCOPY NCOPY}
@@ -547,13 +547,13 @@ gates nsubtract2 PCOPY
 sd dummyb2 {VSS VSS}
 gates dummyb2 VSS
 
-sd keepdown {PREM VIN}
+sd keepdown {VIN PREM.left}
 gates keepdown KEEP_BIAS
-sd offdown {PREM VSS}
+sd offdown {VSS PREM.left}
 gates offdown ENA_N
-sd vetodown {VSS PREM VSS PREM VSS}
+sd vetodown {VSS PREM.left VSS PREM.left VSS}
 gates vetodown VETO_DN
-sd premdiode {VSS PREM}
+sd premdiode {VSS PREM.left}
 sd boostdown {BOOST VSS}
 
 # The remainder diode's gate, its drain and the boost sink's gate meet on a Metal2 strap just
@@ -580,7 +580,8 @@ sd keepup {VIN NREM}
 gates keepup KEEP_BIAS
 
 sd pulldown [concat [lrepeat 15 VSS PG] VSS]
-set pulldown_gate [joined_gate pulldown 1]
+set pulldown_left [joined_gate pulldown 0]
+set pulldown_gate [joined_gate pulldown 23]
 sd pullupmirror {VSS PULLUP_BIAS}
 gates pullupmirror NREM
 
@@ -638,6 +639,7 @@ spine VIN 15.0
 spine VETO_DN 17.0
 spine IB 19.0
 spine PREM $pulldown_gate
+spine PREM.left $pulldown_left
 spine SINK 23.0
 spine ENA_N 25.0
 spine TAIL_BIAS 27.0
@@ -699,6 +701,7 @@ proc cap_leads {top_net bottom_net} {
 }
 
 set spine_ends [draw_tracks]
+dict set spine_ends PREM.left [list [lindex [dict get $spine_ends PREM.left] 0] [dict get $device(pulldown) pad]]
 foreach {top_net bottom_net} {INP GP CS TAIL_GATE INN GN} {
     lassign [cap_leads $top_net $bottom_net] top_end bottom_end
     dict set spine_ends $top_net [list [lindex [dict get $spine_ends $top_net] 0] $top_end]
