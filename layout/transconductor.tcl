@@ -424,9 +424,9 @@ channel B.gate {VSS NCOPY PCOPY {} {} PREM {} {} NREM}
 channel C.sd {VSS BOOST VIN {PG PULLUP_BIAS} {} {PREM.left NREM}}
 row C
 set x [tap p [expr {$centre - 29.8}] VSS]
+set x [mos vetodown nmos 5 1 4 [expr {$x + 0.6}] {viasrc 0}]
 set x [mos keepdown nmos 0.5 0.5 1 [expr {$x + 0.6}] {viasrc 0}]
 set x [mos offdown nmos 1 0.5 1 [expr {$x + 0.6}] {viasrc 0}]
-set x [mos vetodown nmos 5 1 4 [expr {$x + 0.6}] {viasrc 0}]
 set x [mos premdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos boostdown nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
@@ -581,7 +581,7 @@ gates keepup KEEP_BIAS
 
 sd pulldown [concat [lrepeat 15 VSS PG] VSS]
 set pulldown_left [joined_gate pulldown 0]
-set pulldown_gate [joined_gate pulldown 23]
+set pulldown_gate [joined_gate pulldown 22]
 sd pullupmirror {VSS PULLUP_BIAS}
 gates pullupmirror NREM
 
