@@ -435,12 +435,12 @@ set x [tap p [expr {$x + 0.6}] VSS]
 set x [mos boostup nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [mos nremdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos vetoup nmos 5 1 4 [expr {$x + 0.6}] {viasrc 0}]
-set x [mos offup nmos 1 0.5 1 [expr {$x + 0.6}]]
-set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}]]
+set x [mos offup nmos 1 0.5 1 [expr {$x + 0.6}] {viadrn 0}]
+set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}] {viadrn 0}]
 set x [mos pullupmirror nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel C.gate {ENA_N KEEP_BIAS {} {} {VETO_DN VETO_UP} {NREM PREM}}
+channel C.gate {ENA_N KEEP_BIAS {} {VETO_DN VETO_UP} {} {NREM PREM}}
 
 # input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end
 channel D.sd {{} {} NREM {} VIN CS PCOPY NCOPY}
@@ -574,9 +574,9 @@ sd nremdiode {NREM VSS}
 gates nremdiode NREM
 sd vetoup {VSS NREM VSS NREM VSS}
 gates vetoup VETO_UP
-sd offup {VSS NREM}
+sd offup {NREM VSS}
 gates offup ENA_N
-sd keepup {VIN NREM}
+sd keepup {NREM VIN}
 gates keepup KEEP_BIAS
 
 sd pulldown [concat [lrepeat 15 VSS PG] VSS]
