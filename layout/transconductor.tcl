@@ -404,7 +404,8 @@ set x [tap p [expr {$x + 0.6}] VSS]
 end_row
 channel A.gate {{SINK KEEP_MID} {ENA KEEP_BIAS} RESTORE}
 
-# copy diodes and subtract devices, interdigitated about the centre line
+# copy diodes and subtract devices, interdigitated about the centre line; the subtract drains
+# rise to PREM and NREM at the top of the gate channel, so no remainder track runs under row B
 channel B.sd {PCOPY NCOPY VSS}
 row B
 set x [tap p [expr {$centre - 18.54}] VSS]
@@ -442,14 +443,18 @@ set x [tap p [expr {$x + 0.6}] VSS]
 end_row
 channel C.gate {ENA_N KEEP_BIAS {} {VETO_DN VETO_UP} {} {NREM PREM}}
 
+# PREM of the pair drops to the top track of row C's gate channel, below every track of its own
+
 # input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end
 channel D.sd {{} {} NREM {} VIN CS PCOPY NCOPY}
 set track(D.sd,PREM) $track(C.gate,PREM)
+
 row D
 set well_base $row_base
 set x [tap n [expr {$centre - 17.88}] VIN]
 set x [mos dummyd1 pmos 4 1 1 $x]
 set pair_names {}
+# drain stripes without the generator's Metal2, away from the CS stripes beside them
 foreach unit {prem1 nrem1 prem2 nrem2 pcopy ncopy nrem3 prem3 nrem4 prem4} \
     bare {viasrc viasrc viasrc viasrc viasrc viadrn viadrn viadrn viadrn viadrn} {
     set x [mos $unit pmos 4 1 1 $x [list $bare 0]]
@@ -525,7 +530,7 @@ gates restorep RESTORE
 sd restoren {GN VCM}
 gates restoren RESTORE
 
-# PSUBTRACT, NSUBTRACT, NCOPYDIODE, PCOPYDIODE, NSUBTRACT, PSUBTRACT; end dummies on VSS
+# NSUBTRACT, PSUBTRACT, NCOPYDIODE, PCOPYDIODE, PSUBTRACT, NSUBTRACT; end dummies on VSS
 sd dummyb1 {VSS VSS}
 gates dummyb1 VSS
 sd nsubtract1 {VSS - VSS}
@@ -579,6 +584,9 @@ gates offup ENA_N
 sd keepup {NREM VIN}
 gates keepup KEEP_BIAS
 
+# The pull-down's gate bar is PREM itself. Its first finger takes the devices on its left
+# (PREM.left, a short track of their own) and finger 22 meets PREM's spine, which sits where no
+# other spine runs beside it over the rows.
 sd pulldown [concat [lrepeat 15 VSS PG] VSS]
 set pulldown_left [joined_gate pulldown 0]
 set pulldown_gate [joined_gate pulldown 22]
@@ -701,6 +709,8 @@ proc cap_leads {top_net bottom_net} {
 }
 
 set spine_ends [draw_tracks]
+
+# PREM.left climbs only as far as the pull-down's gate bar
 dict set spine_ends PREM.left [list [lindex [dict get $spine_ends PREM.left] 0] [dict get $device(pulldown) pad]]
 foreach {top_net bottom_net} {INP GP CS TAIL_GATE INN GN} {
     lassign [cap_leads $top_net $bottom_net] top_end bottom_end
