@@ -91,7 +91,11 @@ Generator traps
 The Magic generators have these traps, and the scripts work around them.
 
 - Joined gates (``conn_gates 1``) put their Metal2 bar 0.15 um from the drain stripes. Each finger's
-  gate is wired on its own instead.
+  gate is wired on its own instead, except in MPULLDOWN of the transconductor, which sets
+  ``viagate 0`` as well. The generator then draws only the Metal1 bar, and the script adds its own
+  Via1 where the bar has to climb.
+- For a one-finger device, ``viadrn 0`` takes the vias off the first stripe and ``viasrc 0`` off the
+  second, whatever the script calls them. On more fingers the even stripes follow ``viadrn``.
 - The contacts of a 0.3 um wide device are below the minimum Metal1 and Metal2 areas. The script
   widens each one downwards, away from its gate contact.
 - The cap_cmim generator clamps w and l to 30 um. ``layout/error_amp.tcl`` raises its ``wmax`` and
@@ -260,11 +264,11 @@ Transconductor
 .. figure:: layout_transconductor.png
    :width: 40%
 
-   transconductor as built from ``layout/transconductor.tcl`` of commit 4fb8125, drawn by
+   transconductor as built from ``layout/transconductor.tcl`` of commit ea53b38, drawn by
    ``make picture`` (``doc/layout_picture.py``) from ``build/gds/transconductor.gds``. The PNG
    carries the same note.
 
-The transconductor is 70.5 um by 131.9 um (9301 um2, with the thick-oxide marker around the ring).
+The transconductor is 70.5 um by 136.9 um (9657 um2, with the thick-oxide marker around the ring).
 Its devices sit in five rows, with the coupling resistors above them and the three capacitors on
 top. The P side (PREM, GP, CINP) is left of a centre line at x = 34.4 um and the N side right of it.
 From the bottom:
@@ -284,7 +288,7 @@ From the bottom:
      - copy diodes and subtract devices, interdigitated
    * - C
      - substrate
-     - MPULLDOWN (30 fingers) in the middle, with the P side's keeper, enable, veto, remainder diode
+     - MPULLDOWN (30 fingers) in the middle, with the P side's veto, keeper, enable, remainder diode
        and boost sink on its left and the N side's on its right, then MPULLUPMIRROR
    * - D
      - VIN
@@ -311,16 +315,104 @@ centroid themselves. They take the two middle places, one unit pitch (2.92 um) a
 about it. All sources face CS.
 
 MPSUBTRACT and MNSUBTRACT are four fingers of 6 um by 2 um each, drawn as two cells of two fingers
-around a shared drain. Row B runs PSUBTRACT, NSUBTRACT, NCOPYDIODE, PCOPYDIODE, NSUBTRACT,
-PSUBTRACT, so both subtract devices are centred on the centre line with their diodes beside it, and a
-dummy shorted to VSS ends the row on each side. As in the schematic, a copy diode is one 2 um finger
+around a shared drain. Row B runs NSUBTRACT, PSUBTRACT, NCOPYDIODE, PCOPYDIODE, PSUBTRACT,
+NSUBTRACT, so both subtract devices are centred on the centre line with their diodes beside it, and a
+dummy shorted to VSS ends the row on each side. MPSUBTRACT takes the inner places because PREM is the
+node we keep shortest (see below). As in the schematic, a copy diode is one 2 um finger
 against the 6 um fingers of its subtract device.
 
 CINP and CINN are the same 18 um generator cell. Each sits above its own level and gate-return
 resistors, and the N side's capacitor, resistors and spines are the P side's moved 47.16 um to the
 right, so both inputs have the same leads. VIN's track runs between GP and GN in the gate channel of
-row D. The extraction gives 28.1 fF of wiring on GP and 29.4 fF on GN, of which 0.5 fF lies between
+row D. The extraction gives 28.2 fF of wiring on GP and 29.6 fF on GN, of which 0.5 fF lies between
 them.
+
+Remainder nodes
+---------------
+
+PREM drives the 30 gates of MPULLDOWN and NREM the gates of MBOOSTUP and MPULLUPMIRROR. Their
+wiring capacitance slows the fast path's answer to a load edge, so we keep both nodes short and away
+from other tracks. The layout aims at no more than
+25 fF of wiring on PREM, with less than 2 fF of it to each of NREM, CS and PG.
+
+- MPULLDOWN's gates are joined by the generator's own Metal1 bar. PREM climbs from finger 22 of the
+  bar straight to its Metal4 spine, at a place where no other spine runs beside it over the rows.
+  MVETODOWN, MKEEPDOWN, MOFFDOWN and MPREMDIODE reach the bar at finger 0 from a short track of
+  their own just below row C.
+- MPREMDIODE's gate, its drain and the gate of MBOOSTDOWN meet on a Metal2 strap just above the two
+  devices, so PREM's gate track ends at the pull-down.
+- The pair's PREM drains drop to the top track of row C's gate channel, below every other track of
+  their own channel, so that the CS drops never cross PREM.
+- The subtract drains rise to PREM and NREM at the top of row B's gate channel. No remainder track
+  runs under row B.
+- The drain stripes on PREM and NREM in the pair, the subtract devices, the vetoes and the keepers
+  have no Metal2 from the generator. A single via at the end of each stripe meets its drop. In the
+  pair this cut PREM's coupling to CS from 2.8 fF to 1.9 fF.
+- Empty slots keep PREM and NREM apart from each other and from KEEP_BIAS and the veto tracks.
+
+The wiring capacitance of the main nets, summed over the capacitors of
+``signoff extract signoff/transconductor.toml transconductor`` that touch each net, before this
+arrangement (commit c57f6ee) and with it (commit ea53b38):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - c57f6ee (fF)
+     - ea53b38 (fF)
+     - Largest shares on ea53b38 (fF)
+   * - PREM
+     - 57.3
+     - 24.9
+     - VSS 13.1, CS 1.9, PG 1.8, NCOPY 1.6, NREM 1.3
+   * - NREM
+     - 33.4
+     - 21.1
+     - VSS 9.0, CS 1.9, VIN 1.9, PCOPY 1.6, PREM 1.3
+   * - CS
+     - 39.7
+     - 33.7
+     - VIN 13.5, VSS 4.1, TAIL_GATE 2.7
+   * - GP
+     - 28.1
+     - 28.2
+     - VSS 11.0, VIN 10.2
+   * - GN
+     - 29.4
+     - 29.6
+     - VSS 12.2, VIN 10.0
+   * - PG
+     - 19.3
+     - 23.3
+     - VSS 9.5, VIN 7.6, PULLUP_BIAS 2.3
+
+About 9 fF of PREM's total is MPULLDOWN's own gate poly and Metal1 bar, which no placement removes
+(from a Magic extraction of a copy of the script with the bar left unconnected). PG gains 4 fF,
+because its drops in row C now pass the PREM and NREM slot. Against the 10 to 11.5 pF of the pass
+array's gate that is negligible.
+
+The load step of the whole regulator at tt
+(``signoff sim signoff/crossldo.toml load_step --corner tt``, with the drawn gain stage, error
+amplifier and transconductor) shows what this buys:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transconductor layout
+     - Undershoot
+     - Overshoot
+     - Peak fast-path current toward the step
+   * - c57f6ee
+     - 253.4 mV
+     - 253.5 mV
+     - 92.6 uA
+   * - a753ec4
+     - 244.8 mV
+     - 251.8 mV
+     - 104.1 uA
+
+Commit a753ec4 draws the same transconductor as ea53b38, which changes only comments. Every other
+cell was that of a753ec4 in both runs. The run has not been repeated at the other corners.
 
 Resistors
 ---------
@@ -352,7 +444,7 @@ corner (0.23%), from an ngspice operating point of the two forms run outside sig
 Transconductor results
 ----------------------
 
-From ``signoff run signoff/transconductor.toml`` on commit 3884e2a (13 s of wall time on the shared
+From ``signoff run signoff/transconductor.toml`` on commit ea53b38 (17 s of wall time on the shared
 8 cores) and ``make rules``.
 
 .. list-table::
@@ -365,9 +457,9 @@ From ``signoff run signoff/transconductor.toml`` on commit 3884e2a (13 s of wall
    * - LVS, Magic and netgen
      - 50 devices and 10 ports match
    * - Area, including the thick-oxide marker around the ring
-     - 70.5 um by 131.9 um, 9301 um2
+     - 70.5 um by 136.9 um, 9657 um2
    * - Wiring capacitance (Magic, capacitance only)
-     - 650 fF in all, 28.1 fF on GP and 29.4 fF on GN
+     - 623 fF in all, 24.9 fF on PREM and 21.1 fF on NREM (table under Remainder nodes)
    * - LU.b and wide-metal spacing, ``layout/rules.py``
      - no violation; TopMetal2 is not used, so its rule had nothing to measure
    * - Planted fault ``tests/faults/pair_unit_swapped.patch``
