@@ -223,6 +223,32 @@ proc joined_gate {name f} {
     return $x
 }
 
+# A diode's gate, its drain stripe and the gates of the devices it drives meet on a Metal2
+# strap just above them, so the node needs no gate track. The strap clears the tallest device.
+proc strap {diode k others} {
+    global device
+    set names [concat $diode $others]
+    set top 0
+    foreach name $names {
+        set top [expr {max($top, [dict get $device($name) pad])}]
+    }
+    set y [expr {$top + 0.35}]
+    set gate [gate_x $diode 0]
+    set drain [stripe_x $diode $k]
+    set pad [dict get $device($diode) pad]
+    rect m2 [expr {$drain - 0.14}] [dict get $device($diode) middle] [expr {$drain + 0.14}] [expr {$pad + 0.1}]
+    rect m2 [expr {min($gate, $drain) - 0.14}] [expr {$pad - 0.145}] [expr {max($gate, $drain) + 0.14}] [expr {$pad + 0.1}]
+    set xs {}
+    foreach name $names {
+        set x [gate_x $name 0]
+        rect m2 [expr {$x - 0.14}] [expr {[dict get $device($name) pad] - 0.1}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        lappend xs $x
+    }
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    rect m2 [expr {$low - 0.14}] [expr {$y - 0.14}] [expr {$high + 0.14}] [expr {$y + 0.14}]
+}
+
 # Taps
 
 proc tap {kind x net} {
@@ -434,14 +460,14 @@ set x [tap p [expr {$x + 0.6}] VSS]
 set x [mos pulldown nmos 1 0.5 30 [expr {$x + 0.6}] {conn_gates 1 viagate 0}]
 set x [tap p [expr {$x + 0.6}] VSS]
 set x [mos boostup nmos 2 0.5 1 [expr {$x + 0.6}]]
+set x [mos pullupmirror nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [mos nremdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos vetoup nmos 5 1 4 [expr {$x + 0.6}] {viasrc 0}]
 set x [mos offup nmos 1 0.5 1 [expr {$x + 0.6}] {viadrn 0}]
 set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}] {viadrn 0}]
-set x [mos pullupmirror nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel C.gate {ENA_N KEEP_BIAS {} {VETO_DN VETO_UP} {} {NREM PREM}}
+channel C.gate {ENA_N KEEP_BIAS {} {VETO_DN VETO_UP} {} PREM}
 
 # PREM of the pair drops to the top track of row C's gate channel, below every track of its own
 
@@ -561,22 +587,11 @@ gates vetodown VETO_DN
 sd premdiode {VSS PREM.left}
 sd boostdown {BOOST VSS}
 
-# The remainder diode's gate, its drain and the boost sink's gate meet on a Metal2 strap just
-# above the two devices, so PREM's gate track need not reach them.
-set strap [expr {[dict get $device(boostdown) pad] + 0.35}]
-set diode_gate [gate_x premdiode 0]
-set diode_drain [stripe_x premdiode 1]
-set diode_pad [dict get $device(premdiode) pad]
-rect m2 [expr {$diode_drain - 0.14}] [dict get $device(premdiode) middle] [expr {$diode_drain + 0.14}] [expr {$diode_pad + 0.1}]
-rect m2 [expr {$diode_gate - 0.14}] [expr {$diode_pad - 0.145}] [expr {$diode_drain + 0.14}] [expr {$diode_pad + 0.1}]
-rect m2 [expr {$diode_gate - 0.14}] [expr {$diode_pad - 0.1}] [expr {$diode_gate + 0.14}] [expr {$strap + 0.14}]
-set sink_gate [gate_x boostdown 0]
-rect m2 [expr {$sink_gate - 0.14}] [expr {[dict get $device(boostdown) pad] - 0.1}] [expr {$sink_gate + 0.14}] [expr {$strap + 0.14}]
-rect m2 [expr {$diode_gate - 0.14}] [expr {$strap - 0.14}] [expr {$sink_gate + 0.14}] [expr {$strap + 0.14}]
+strap premdiode 1 boostdown
 sd boostup {VSS BOOST}
-gates boostup NREM
+sd pullupmirror {VSS PULLUP_BIAS}
 sd nremdiode {NREM VSS}
-gates nremdiode NREM
+strap nremdiode 0 {boostup pullupmirror}
 sd vetoup {VSS NREM VSS NREM VSS}
 gates vetoup VETO_UP
 sd offup {NREM VSS}
@@ -590,8 +605,6 @@ gates keepup KEEP_BIAS
 sd pulldown [concat [lrepeat 15 VSS PG] VSS]
 set pulldown_left [joined_gate pulldown 0]
 set pulldown_gate [joined_gate pulldown 22]
-sd pullupmirror {VSS PULLUP_BIAS}
-gates pullupmirror NREM
 
 # PREM and NREM are four units each around the two copies, mirrored about the centre
 sd dummyd1 {VIN VIN}
