@@ -264,7 +264,7 @@ Transconductor
 .. figure:: layout_transconductor.png
    :width: 40%
 
-   transconductor as built from ``layout/transconductor.tcl`` of commit ea53b38, drawn by
+   transconductor as built from ``layout/transconductor.tcl`` of commit d0c4b5d, drawn by
    ``make picture`` (``doc/layout_picture.py``) from ``build/gds/transconductor.gds``. The PNG
    carries the same note.
 
@@ -289,7 +289,8 @@ From the bottom:
    * - C
      - substrate
      - MPULLDOWN (30 fingers) in the middle, with the P side's veto, keeper, enable, remainder diode
-       and boost sink on its left and the N side's on its right, then MPULLUPMIRROR
+       and boost sink on its left, and on its right the N side's boost sink, MPULLUPMIRROR, then the
+       N side's remainder diode, veto, enable and keeper
    * - D
      - VIN
      - input pair
@@ -324,7 +325,7 @@ against the 6 um fingers of its subtract device.
 CINP and CINN are the same 18 um generator cell. Each sits above its own level and gate-return
 resistors, and the N side's capacitor, resistors and spines are the P side's moved 47.16 um to the
 right, so both inputs have the same leads. VIN's track runs between GP and GN in the gate channel of
-row D. The extraction gives 28.2 fF of wiring on GP and 29.6 fF on GN, of which 0.5 fF lies between
+row D. The extraction gives 28.2 fF of wiring on GP and 29.5 fF on GN, of which 0.5 fF lies between
 them.
 
 Remainder nodes
@@ -332,15 +333,17 @@ Remainder nodes
 
 PREM drives the 30 gates of MPULLDOWN and NREM the gates of MBOOSTUP and MPULLUPMIRROR. Their
 wiring capacitance slows the fast path's answer to a load edge, so we keep both nodes short and away
-from other tracks. The layout aims at no more than
-25 fF of wiring on PREM, with less than 2 fF of it to each of NREM, CS and PG.
+from other tracks. The layout aims at no more than 25 fF of wiring on PREM, with less than 2 fF of
+it to each of NREM, CS and PG.
 
 - MPULLDOWN's gates are joined by the generator's own Metal1 bar. PREM climbs from finger 22 of the
-  bar straight to its Metal4 spine, at a place where no other spine runs beside it over the rows.
+  bar straight to its Metal4 spine, placed so that the nearest spine beside it over the rows is
+  3 um away.
   MVETODOWN, MKEEPDOWN, MOFFDOWN and MPREMDIODE reach the bar at finger 0 from a short track of
   their own just below row C.
 - MPREMDIODE's gate, its drain and the gate of MBOOSTDOWN meet on a Metal2 strap just above the two
-  devices, so PREM's gate track ends at the pull-down.
+  devices, so PREM's gate track ends at the pull-down. MNREMDIODE does the same with MBOOSTUP and
+  MPULLUPMIRROR, which sits between them, so NREM has no track in row C's gate channel.
 - The pair's PREM drains drop to the top track of row C's gate channel, below every other track of
   their own channel, so that the CS drops never cross PREM.
 - The subtract drains rise to PREM and NREM at the top of row B's gate channel. No remainder track
@@ -352,23 +355,23 @@ from other tracks. The layout aims at no more than
 
 The wiring capacitance of the main nets, summed over the capacitors of
 ``signoff extract signoff/transconductor.toml transconductor`` that touch each net, before this
-arrangement (commit c57f6ee) and with it (commit ea53b38):
+arrangement (commit c57f6ee) and with it (commit d0c4b5d):
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - c57f6ee (fF)
-     - ea53b38 (fF)
-     - Largest shares on ea53b38 (fF)
+     - d0c4b5d (fF)
+     - Largest shares on d0c4b5d (fF)
    * - PREM
      - 57.3
      - 24.9
-     - VSS 13.1, CS 1.9, PG 1.8, NCOPY 1.6, NREM 1.3
+     - VSS 13.2, CS 1.9, PG 1.8, NCOPY 1.6, NREM 1.2
    * - NREM
      - 33.4
-     - 21.1
-     - VSS 9.0, CS 1.9, VIN 1.9, PCOPY 1.6, PREM 1.3
+     - 18.8
+     - VSS 7.7, VIN 2.1, CS 1.9, PCOPY 1.6, PREM 1.2
    * - CS
      - 39.7
      - 33.7
@@ -379,16 +382,17 @@ arrangement (commit c57f6ee) and with it (commit ea53b38):
      - VSS 11.0, VIN 10.2
    * - GN
      - 29.4
-     - 29.6
+     - 29.5
      - VSS 12.2, VIN 10.0
    * - PG
      - 19.3
-     - 23.3
+     - 23.2
      - VSS 9.5, VIN 7.6, PULLUP_BIAS 2.3
 
 About 9 fF of PREM's total is MPULLDOWN's own gate poly and Metal1 bar, which no placement removes
-(from a Magic extraction of a copy of the script with the bar left unconnected). PG gains 4 fF,
-because its drops in row C now pass the PREM and NREM slot. Against the 10 to 11.5 pF of the pass
+(from a Magic extraction of a copy of the script with the bar left unconnected, run on an earlier
+step of this arrangement). PG gains 4 fF,
+because its drops in row C now pass the slot of PREM and NREM. Against the 10 to 11.5 pF of the pass
 array's gate that is negligible.
 
 The load step of the whole regulator at tt
@@ -406,13 +410,13 @@ amplifier and transconductor) shows what this buys:
      - 253.4 mV
      - 253.5 mV
      - 92.6 uA
-   * - a753ec4
-     - 244.8 mV
-     - 251.8 mV
-     - 104.1 uA
+   * - d0c4b5d
+     - 244.7 mV
+     - 251.4 mV
+     - 104.0 uA
 
-Commit a753ec4 draws the same transconductor as ea53b38, which changes only comments. Every other
-cell was that of a753ec4 in both runs. The run has not been repeated at the other corners.
+The gain stage and the error amplifier were the same in both runs. The run has not been repeated at
+the other corners.
 
 Resistors
 ---------
@@ -444,7 +448,7 @@ corner (0.23%), from an ngspice operating point of the two forms run outside sig
 Transconductor results
 ----------------------
 
-From ``signoff run signoff/transconductor.toml`` on commit ea53b38 (17 s of wall time on the shared
+From ``signoff run signoff/transconductor.toml`` on commit d0c4b5d (15 s of wall time on the shared
 8 cores) and ``make rules``.
 
 .. list-table::
@@ -459,7 +463,7 @@ From ``signoff run signoff/transconductor.toml`` on commit ea53b38 (17 s of wall
    * - Area, including the thick-oxide marker around the ring
      - 70.5 um by 136.9 um, 9657 um2
    * - Wiring capacitance (Magic, capacitance only)
-     - 623 fF in all, 24.9 fF on PREM and 21.1 fF on NREM (table under Remainder nodes)
+     - 620 fF in all, 24.9 fF on PREM and 18.8 fF on NREM (table under Remainder nodes)
    * - LU.b and wide-metal spacing, ``layout/rules.py``
      - no violation; TopMetal2 is not used, so its rule had nothing to measure
    * - Planted fault ``tests/faults/pair_unit_swapped.patch``
