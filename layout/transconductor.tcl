@@ -167,13 +167,14 @@ proc sd {name nets} {
     set k 0
     foreach net $nets {
         set x [stripe_x $name $k]
-        if {$net eq "-"} {
-        } elseif {$k in [dict get $d bare]} {
-            set y [expr {[dict get $d middle] - [dict get $d w] / 2.0 + 0.25}]
-            via via1 $x $y
-            drop $x [expr {$y + 0.15}] "[dict get $d row].sd" $net
-        } else {
-            drop $x [dict get $d middle] "[dict get $d row].sd" $net
+        if {$net ne "-"} {
+            if {$k in [dict get $d bare]} {
+                set y [expr {[dict get $d middle] - [dict get $d w] / 2.0 + 0.25}]
+                via via1 $x $y
+                drop $x [expr {$y + 0.15}] "[dict get $d row].sd" $net
+            } else {
+                drop $x [dict get $d middle] "[dict get $d row].sd" $net
+            }
         }
         incr k
     }
@@ -431,7 +432,8 @@ end_row
 channel A.gate {{SINK KEEP_MID} {ENA KEEP_BIAS} RESTORE}
 
 # copy diodes and subtract devices, interdigitated about the centre line; the subtract drains
-# rise to PREM and NREM at the top of the gate channel, so no remainder track runs under row B
+# rise to PREM and NREM at the top of the gate channel, so no remainder track runs under row B.
+# Narrow gate vias (viagate 10) leave the drains room to pass them.
 channel B.sd {PCOPY NCOPY VSS}
 row B
 set x [tap p [expr {$centre - 18.54}] VSS]
@@ -469,9 +471,8 @@ set x [tap p [expr {$x + 0.6}] VSS]
 end_row
 channel C.gate {ENA_N KEEP_BIAS {} {VETO_DN VETO_UP} {} PREM}
 
+# input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end;
 # PREM of the pair drops to the top track of row C's gate channel, below every track of its own
-
-# input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end
 channel D.sd {{} {} NREM {} VIN CS PCOPY NCOPY}
 set track(D.sd,PREM) $track(C.gate,PREM)
 
