@@ -167,7 +167,7 @@ stage is 63.0 um by 99.3 um, 6259 um2 with its guard ring, from ``signoff run si
 on commit ff2e9f9. The error amplifier is 162.9 um by 127.6 um, 20,796 um2 with its guard ring, from
 ``signoff run signoff/error_amp.toml`` on commit b341785, with its capacitors over the device rows.
 The transconductor with its coupling is 70.5 um by 136.9 um, 9657 um2 with its guard ring, from
-``signoff run signoff/transconductor.toml`` on commit d0c4b5d. The other cells are not drawn yet. The
+``signoff run signoff/transconductor.toml`` on commit 7a42a17. The other cells are not drawn yet. The
 device area, summed from the netlists by ``doc/area.py`` (gate W x L, MIM plate and rhigh body) on
 commit 6c3ba9e, is a lower bound for the drawn area.
 

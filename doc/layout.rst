@@ -264,7 +264,7 @@ Transconductor
 .. figure:: layout_transconductor.png
    :width: 40%
 
-   transconductor as built from ``layout/transconductor.tcl`` of commit d0c4b5d, drawn by
+   transconductor as built from ``layout/transconductor.tcl`` of commit 7a42a17, drawn by
    ``make picture`` (``doc/layout_picture.py``) from ``build/gds/transconductor.gds``. The PNG
    carries the same note.
 
@@ -355,15 +355,15 @@ it to each of NREM, CS and PG.
 
 The wiring capacitance of the main nets, summed over the capacitors of
 ``signoff extract signoff/transconductor.toml transconductor`` that touch each net, before this
-arrangement (commit c57f6ee) and with it (commit d0c4b5d):
+arrangement (commit c57f6ee) and with it (commit 7a42a17):
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - c57f6ee (fF)
-     - d0c4b5d (fF)
-     - Largest shares on d0c4b5d (fF)
+     - 7a42a17 (fF)
+     - Largest shares on 7a42a17 (fF)
    * - PREM
      - 57.3
      - 24.9
@@ -415,8 +415,9 @@ amplifier and transconductor) shows what this buys:
      - 251.4 mV
      - 104.0 uA
 
-The gain stage and the error amplifier were the same in both runs. The run has not been repeated at
-the other corners.
+Commit d0c4b5d draws exactly what 7a42a17 draws (the later commit changes comments and code layout
+only, and its extraction is identical). The gain stage and the error amplifier were the same in
+both runs. The run has not been repeated at the other corners.
 
 Resistors
 ---------
@@ -448,7 +449,7 @@ corner (0.23%), from an ngspice operating point of the two forms run outside sig
 Transconductor results
 ----------------------
 
-From ``signoff run signoff/transconductor.toml`` on commit d0c4b5d (15 s of wall time on the shared
+From ``signoff run signoff/transconductor.toml`` on commit 7a42a17 (14 s of wall time on the shared
 8 cores) and ``make rules``.
 
 .. list-table::
