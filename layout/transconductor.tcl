@@ -69,7 +69,7 @@ proc skip {height} {
 
 array set device {}
 
-proc mos {name type w l nf x} {
+proc mos {name type w l nf x {options {}}} {
     global row_name row_base row_top device
     set parameters [sg13g2::sg13_hv_${type}_defaults]
     dict set parameters w $w
@@ -77,6 +77,7 @@ proc mos {name type w l nf x} {
     dict set parameters nf $nf
     dict set parameters topc 1
     dict set parameters botc 0
+    set parameters [dict merge $parameters $options]
     box [um $x] [um $row_base] [um $x] [um $row_base]
     magic::gencell sg13g2::sg13_hv_$type $name {*}$parameters
     select cell $name
@@ -90,9 +91,16 @@ proc mos {name type w l nf x} {
         set margin 0.18
     }
     set middle [expr {$y0 + $margin + $w / 2.0}]
+    # stripes left without vias by the generator, drains even and sources odd
+    set bare {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {![dict get $parameters [expr {$k % 2 ? "viasrc" : "viadrn"}]]} {
+            lappend bare $k
+        }
+    }
     set device($name) [dict create type $type w $w l $l nf $nf x0 $x0 y0 $y0 x1 $x1 y1 $y1 \
         row $row_name edge $edge pitch [expr {$l + 0.38}] middle $middle \
-        pad [expr {$middle + $w / 2.0 + 0.22}]]
+        pad [expr {$middle + $w / 2.0 + 0.22}] bare $bare]
     if {$y1 > $row_top} {
         set row_top $y1
     }
@@ -152,14 +160,37 @@ proc rise {x from channel net} {
     via via2 $x $y
 }
 
-# source and drain nets by stripe
+# source and drain nets by stripe; a stripe marked - is wired by lift
 proc sd {name nets} {
     global device
     set d $device($name)
     set k 0
     foreach net $nets {
-        drop [stripe_x $name $k] [dict get $d middle] "[dict get $d row].sd" $net
+        set x [stripe_x $name $k]
+        if {$net ne "-"} {
+            if {$k in [dict get $d bare]} {
+                set y [expr {[dict get $d middle] - [dict get $d w] / 2.0 + 0.25}]
+                via via1 $x $y
+                drop $x [expr {$y + 0.15}] "[dict get $d row].sd" $net
+            } else {
+                drop $x [dict get $d middle] "[dict get $d row].sd" $net
+            }
+        }
         incr k
+    }
+}
+
+# a stripe that rises past the gates to a channel above the row
+proc lift {name k channel net} {
+    global device
+    set d $device($name)
+    set x [stripe_x $name $k]
+    if {$k in [dict get $d bare]} {
+        set y [expr {[dict get $d middle] + [dict get $d w] / 2.0 - 0.25}]
+        via via1 $x $y
+        rise $x [expr {$y - 0.05}] $channel $net
+    } else {
+        rise $x [dict get $d middle] $channel $net
     }
 }
 
@@ -176,6 +207,47 @@ proc gates {name nets} {
         rise [gate_x $name $f] [dict get $d pad] "[dict get $d row].gate" $net
         incr f
     }
+}
+
+# gates that the generator joins on Metal1 climb at one finger to a spine passing overhead
+proc joined_gate {name f} {
+    global device
+    set d $device($name)
+    set x [gate_x $name $f]
+    set y [dict get $d pad]
+    rect m1 [expr {$x - 0.3}] [expr {$y - 0.11}] [expr {$x + 0.3}] [expr {$y + 0.11}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.105}] [expr {$x + 0.16}] [expr {$y + 0.35}]
+    via via1 $x $y
+    via via2 $x $y
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via3 $x $y
+    return $x
+}
+
+# A diode's gate, its drain stripe and the gates of the devices it drives meet on a Metal2
+# strap just above them, so the node needs no gate track. The strap clears the tallest device.
+proc strap {diode k others} {
+    global device
+    set names [concat $diode $others]
+    set top 0
+    foreach name $names {
+        set top [expr {max($top, [dict get $device($name) pad])}]
+    }
+    set y [expr {$top + 0.35}]
+    set gate [gate_x $diode 0]
+    set drain [stripe_x $diode $k]
+    set pad [dict get $device($diode) pad]
+    rect m2 [expr {$drain - 0.14}] [dict get $device($diode) middle] [expr {$drain + 0.14}] [expr {$pad + 0.1}]
+    rect m2 [expr {min($gate, $drain) - 0.14}] [expr {$pad - 0.145}] [expr {max($gate, $drain) + 0.14}] [expr {$pad + 0.1}]
+    set xs {}
+    foreach name $names {
+        set x [gate_x $name 0]
+        rect m2 [expr {$x - 0.14}] [expr {[dict get $device($name) pad] - 0.1}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        lappend xs $x
+    }
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    rect m2 [expr {$low - 0.14}] [expr {$y - 0.14}] [expr {$high + 0.14}] [expr {$y + 0.14}]
 }
 
 # Taps
@@ -359,53 +431,60 @@ set x [tap p [expr {$x + 0.6}] VSS]
 end_row
 channel A.gate {{SINK KEEP_MID} {ENA KEEP_BIAS} RESTORE}
 
-# copy diodes and subtract devices, interdigitated about the centre line
-channel B.sd {VSS PREM NREM PCOPY NCOPY}
+# copy diodes and subtract devices, interdigitated about the centre line; the subtract drains
+# rise to PREM and NREM at the top of the gate channel, so no remainder track runs under row B.
+# Narrow gate vias (viagate 10) leave the drains room to pass them.
+channel B.sd {PCOPY NCOPY VSS}
 row B
 set x [tap p [expr {$centre - 18.54}] VSS]
 set x [mos dummyb1 nmos 6 2 1 [expr {$x + 0.6}]]
-set x [mos psubtract1 nmos 6 2 2 [expr {$x + 0.6}]]
-set x [mos nsubtract1 nmos 6 2 2 [expr {$x + 0.6}]]
+set x [mos nsubtract1 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10 viasrc 0}]
+set x [mos psubtract1 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10 viasrc 0}]
 set x [mos ncopydiode nmos 2 2 1 [expr {$x + 0.6}]]
 set x [mos pcopydiode nmos 2 2 1 [expr {$x + 0.6}]]
-set x [mos nsubtract2 nmos 6 2 2 [expr {$x + 0.6}]]
-set x [mos psubtract2 nmos 6 2 2 [expr {$x + 0.6}]]
+set x [mos psubtract2 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10 viasrc 0}]
+set x [mos nsubtract2 nmos 6 2 2 [expr {$x + 0.6}] {viagate 10 viasrc 0}]
 set x [mos dummyb2 nmos 6 2 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel B.gate {VSS NCOPY PCOPY}
+channel B.gate {VSS NCOPY PCOPY {} {} PREM {} {} NREM}
 
 # keepers, enables, vetoes, remainder diodes and boost sinks either side of the pull-down
-channel C.sd {VSS {PREM NREM} BOOST VIN {PG PULLUP_BIAS}}
+channel C.sd {VSS BOOST VIN {PG PULLUP_BIAS} {} {PREM.left NREM}}
 row C
 set x [tap p [expr {$centre - 29.8}] VSS]
-set x [mos keepdown nmos 0.5 0.5 1 [expr {$x + 0.6}]]
-set x [mos offdown nmos 1 0.5 1 [expr {$x + 0.6}]]
-set x [mos vetodown nmos 5 1 4 [expr {$x + 0.6}]]
+set x [mos vetodown nmos 5 1 4 [expr {$x + 0.6}] {viasrc 0}]
+set x [mos keepdown nmos 0.5 0.5 1 [expr {$x + 0.6}] {viasrc 0}]
+set x [mos offdown nmos 1 0.5 1 [expr {$x + 0.6}] {viasrc 0}]
 set x [mos premdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos boostdown nmos 2 0.5 1 [expr {$x + 0.6}]]
 set x [tap p [expr {$x + 0.6}] VSS]
-set x [mos pulldown nmos 1 0.5 30 [expr {$x + 0.6}]]
+set x [mos pulldown nmos 1 0.5 30 [expr {$x + 0.6}] {conn_gates 1 viagate 0}]
 set x [tap p [expr {$x + 0.6}] VSS]
 set x [mos boostup nmos 2 0.5 1 [expr {$x + 0.6}]]
-set x [mos nremdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
-set x [mos vetoup nmos 5 1 4 [expr {$x + 0.6}]]
-set x [mos offup nmos 1 0.5 1 [expr {$x + 0.6}]]
-set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}]]
 set x [mos pullupmirror nmos 2 0.5 1 [expr {$x + 0.6}]]
+set x [mos nremdiode nmos 1 0.5 1 [expr {$x + 0.6}]]
+set x [mos vetoup nmos 5 1 4 [expr {$x + 0.6}] {viasrc 0}]
+set x [mos offup nmos 1 0.5 1 [expr {$x + 0.6}] {viadrn 0}]
+set x [mos keepup nmos 1 0.5 1 [expr {$x + 0.6}] {viadrn 0}]
 set x [tap p [expr {$x + 0.6}] VSS]
 end_row
-channel C.gate {{VETO_DN VETO_UP} ENA_N {PREM NREM} KEEP_BIAS}
+channel C.gate {ENA_N KEEP_BIAS {} {VETO_DN VETO_UP} {} PREM}
 
-# input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end
-channel D.sd {VIN CS PREM NREM PCOPY NCOPY}
+# input pair: PREM, NREM, PCOPY and NCOPY as a common centroid in one row, a dummy at each end;
+# PREM of the pair drops to the top track of row C's gate channel, below every track of its own
+channel D.sd {{} {} NREM {} VIN CS PCOPY NCOPY}
+set track(D.sd,PREM) $track(C.gate,PREM)
+
 row D
 set well_base $row_base
 set x [tap n [expr {$centre - 17.88}] VIN]
 set x [mos dummyd1 pmos 4 1 1 $x]
 set pair_names {}
-foreach unit {prem1 nrem1 prem2 nrem2 pcopy ncopy nrem3 prem3 nrem4 prem4} {
-    set x [mos $unit pmos 4 1 1 $x]
+# drain stripes without the generator's Metal2, away from the CS stripes beside them
+foreach unit {prem1 nrem1 prem2 nrem2 pcopy ncopy nrem3 prem3 nrem4 prem4} \
+    bare {viasrc viasrc viasrc viasrc viasrc viadrn viadrn viadrn viadrn viadrn} {
+    set x [mos $unit pmos 4 1 1 $x [list $bare 0]]
     lappend pair_names $unit
 }
 set x [mos dummyd2 pmos 4 1 1 $x]
@@ -478,49 +557,55 @@ gates restorep RESTORE
 sd restoren {GN VCM}
 gates restoren RESTORE
 
-# PSUBTRACT, NSUBTRACT, NCOPYDIODE, PCOPYDIODE, NSUBTRACT, PSUBTRACT; end dummies on VSS
+# NSUBTRACT, PSUBTRACT, NCOPYDIODE, PCOPYDIODE, PSUBTRACT, NSUBTRACT; end dummies on VSS
 sd dummyb1 {VSS VSS}
 gates dummyb1 VSS
-sd psubtract1 {VSS PREM VSS}
-gates psubtract1 NCOPY
-sd nsubtract1 {VSS NREM VSS}
+sd nsubtract1 {VSS - VSS}
+lift nsubtract1 1 B.gate NREM
 gates nsubtract1 PCOPY
+sd psubtract1 {VSS - VSS}
+lift psubtract1 1 B.gate PREM
+gates psubtract1 NCOPY
 sd ncopydiode {VSS NCOPY}
 gates ncopydiode NCOPY
 sd pcopydiode {PCOPY VSS}
 gates pcopydiode PCOPY
-sd nsubtract2 {VSS NREM VSS}
-gates nsubtract2 PCOPY
-sd psubtract2 {VSS PREM VSS}
+sd psubtract2 {VSS - VSS}
+lift psubtract2 1 B.gate PREM
 gates psubtract2 NCOPY
+sd nsubtract2 {VSS - VSS}
+lift nsubtract2 1 B.gate NREM
+gates nsubtract2 PCOPY
 sd dummyb2 {VSS VSS}
 gates dummyb2 VSS
 
-sd keepdown {PREM VIN}
+sd keepdown {VIN PREM.left}
 gates keepdown KEEP_BIAS
-sd offdown {PREM VSS}
+sd offdown {VSS PREM.left}
 gates offdown ENA_N
-sd vetodown {VSS PREM VSS PREM VSS}
+sd vetodown {VSS PREM.left VSS PREM.left VSS}
 gates vetodown VETO_DN
-sd premdiode {VSS PREM}
-gates premdiode PREM
+sd premdiode {VSS PREM.left}
 sd boostdown {BOOST VSS}
-gates boostdown PREM
+
+strap premdiode 1 boostdown
 sd boostup {VSS BOOST}
-gates boostup NREM
+sd pullupmirror {VSS PULLUP_BIAS}
 sd nremdiode {NREM VSS}
-gates nremdiode NREM
+strap nremdiode 0 {boostup pullupmirror}
 sd vetoup {VSS NREM VSS NREM VSS}
 gates vetoup VETO_UP
-sd offup {VSS NREM}
+sd offup {NREM VSS}
 gates offup ENA_N
-sd keepup {VIN NREM}
+sd keepup {NREM VIN}
 gates keepup KEEP_BIAS
 
+# The pull-down's gate bar is PREM itself. Its first finger takes the devices on its left
+# (PREM.left, a short track of their own) and finger 22 meets PREM's spine, which sits where no
+# other spine runs beside it over the rows.
 sd pulldown [concat [lrepeat 15 VSS PG] VSS]
-gates pulldown PREM
-sd pullupmirror {VSS PULLUP_BIAS}
-gates pullupmirror NREM
+set pulldown_left [joined_gate pulldown 0]
+set pulldown_gate [joined_gate pulldown 22]
 
 # PREM and NREM are four units each around the two copies, mirrored about the centre
 sd dummyd1 {VIN VIN}
@@ -575,7 +660,8 @@ spine VSS 14.0
 spine VIN 15.0
 spine VETO_DN 17.0
 spine IB 19.0
-spine PREM 21.0
+spine PREM $pulldown_gate
+spine PREM.left $pulldown_left
 spine SINK 23.0
 spine ENA_N 25.0
 spine TAIL_BIAS 27.0
@@ -637,6 +723,9 @@ proc cap_leads {top_net bottom_net} {
 }
 
 set spine_ends [draw_tracks]
+
+# PREM.left climbs only as far as the pull-down's gate bar
+dict set spine_ends PREM.left [list [lindex [dict get $spine_ends PREM.left] 0] [dict get $device(pulldown) pad]]
 foreach {top_net bottom_net} {INP GP CS TAIL_GATE INN GN} {
     lassign [cap_leads $top_net $bottom_net] top_end bottom_end
     dict set spine_ends $top_net [list [lindex [dict get $spine_ends $top_net] 0] $top_end]
