@@ -43,8 +43,10 @@ xdiv VOUT FB_DIV VSS divider
 * reference filter, 10 kohm outside
 xcref VREF VSS cap_cmim w=36e-6 l=36e-6 m=1
 
-* estimated wire loads of the blocks not drawn yet
+* estimated wire loads of the blocks that the rows simulate as schematics
 xw_bias VIN VSS ENA ENA_N RESTORE IB_EA IB_GS IB_TC wires_bias
+xw_ea VIN VSS VREF FB PG wires_error_amp
+xw_tc VIN VSS GS_P GS_N PG wires_transconductor
 xw_pass VIN VSS PG VOUT FB_DIV wires_power
 .ends crossldo_core_split
 

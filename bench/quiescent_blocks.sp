@@ -22,6 +22,8 @@ xpass vin_pass pg vout pass_array
 xdiv vout fb 0 divider
 xcref vref 0 cap_cmim w=36e-6 l=36e-6 m=1
 xw_bias vin 0 ena ena_n restore ib_ea ib_gs ib_tc wires_bias
+xw_ea vin 0 vref fb pg wires_error_amp
+xw_tc vin 0 gs_p gs_n pg wires_transconductor
 xw_pass vin 0 pg vout fb wires_power
 cload vout 0 100p
 .nodeset v(vout)=1.2 v(fb)=0.4 v(pg)=1.0

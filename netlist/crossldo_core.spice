@@ -20,6 +20,8 @@ xcref VREF VSS cap_cmim w=36e-6 l=36e-6 m=1
 
 * estimated wire loads, one group a block
 xw_bias VIN VSS ENA ENA_N RESTORE IB_EA IB_GS IB_TC wires_bias
+xw_ea VIN VSS VREF FB PG wires_error_amp
+xw_tc VIN VSS GS_P GS_N PG wires_transconductor
 xw_pass VIN VSS PG VOUT FB_DIV wires_power
 
 .ends crossldo_core

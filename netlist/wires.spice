@@ -1,6 +1,6 @@
 * Estimated wire loads on the nets between blocks, one subcircuit a block.
-* Each block's share goes when that block is drawn and extracted; the error amplifier, gain stage
-* and transconductor are drawn.
+* Each block's share goes when the regulator's rows simulate its extraction, which they do for the
+* gain stage.
 * Estimates: 0.1 fF/um to substrate on Metal2 and Metal3, routes read off the floorplan sketch.
 
 .subckt wires_bias VIN VSS ENA ENA_N RESTORE IB_EA IB_GS IB_TC
@@ -13,6 +13,19 @@ cw_ib_ea IB_EA VSS 15f
 cw_ib_gs IB_GS VSS 15f
 cw_ib_tc IB_TC VSS 15f
 .ends wires_bias
+
+.subckt wires_error_amp VIN VSS VREF FB PG
+cw_vref VREF VSS 15f
+cw_fb FB VSS 15f
+* PG from the amplifier to the array edge, 200 um
+cw_pg PG VSS 20f
+.ends wires_error_amp
+
+.subckt wires_transconductor VIN VSS GS_P GS_N PG
+cw_gs_p GS_P VSS 5f
+cw_gs_n GS_N VSS 5f
+cw_pg PG VSS 20f
+.ends wires_transconductor
 
 .subckt wires_power VIN VSS PG VOUT FB_DIV
 * PG spine along 16 units, 400 um
