@@ -276,9 +276,21 @@ The drawn error amplifier and transconductor slowed both edges
 DC sweeps on the extracted cells hung
    On the extracted cells, two of the 20 mismatch samples of the accuracy sweep failed every Newton
    step, fell back to ngspice's transient operating point at each of the 51 points, and were still
-   running after 25 minutes. A 1 Tohm shunt on every node (the ngspice option rshunt) lets the same
-   sample finish in 4 s. The highest resistances in the design, the gain stage's pseudo-resistors,
-   are about 1.6 Gohm (a 100 Hz corner with 1 pF), 600 times lower than the shunt.
+   running after 25 minutes. A 1 Tohm shunt on every node (the ngspice option rshunt) let the same
+   sample finish in 4 s, but it moved the DC state itself: at fast_cold and 0 mA the sweep gave
+   1.135 V with the shunt and 1.218 V without it, while the transient settled at 1.200 V. At -40 C
+   the leakage that defines some nodes is far below 1 pA, so 1 pS to ground is not small there. The
+   shunt is not used. The regulator's rows simulate the error amplifier and the transconductor as
+   schematics again, and with only the gain stage drawn the 20 samples at tt finish in 7 minutes.
+
+DC states away from regulation at 0 mA (open)
+   Over 20 mismatch samples at tt (gain stage drawn, accuracy bench), VOUT at 50 mA lies between
+   1.195 and 1.211 V, but at 0 mA between 1.123 and 1.237 V. At 0 mA only the divider and the 40 uA
+   bleed load VOUT, and the DC sweep can settle where the error amplifier's boost remainders and the
+   blanking holds are partly on, which the transient after a load edge does not reach. The same
+   states showed in the load step on the drawn error amplifier, where VOUT stayed 72 mV high after
+   the 50 to 0 mA edge. Not fixed: the remainders and holds need a DC state of their own that no
+   sample can leave, for example a small standing current that keeps each remainder off at rest.
 
 Schematics and netlists
 -----------------------
