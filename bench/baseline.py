@@ -25,6 +25,9 @@ def write_deck(folder, regulator):
     if regulator == "baseline":
         text = text.replace("en crossldo\n", "en baseline\n").replace("v(xdut.xcore.pg)", "v(xdut.pg)")
         text = text.replace(f".include {ROOT}/netlist/crossldo.spice\n", f".include {ROOT}/netlist/baseline.spice\n")
+        # the baseline has no transconductor, so the replicas of its output devices go
+        text = text.replace(f".include {ROOT}/bench/drive_replica.inc\n", "")
+        text = text.replace(" i(vreplica_up) i(vreplica_down)", "")
     tail = f".include {os.environ['SIGNOFF_NETLIST']}\n.include {os.environ['SIGNOFF_HEADER']}\n.end\n"
     text = text.replace("\n.end\n", "\n" + tail)
     folder.mkdir(parents=True, exist_ok=True)

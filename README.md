@@ -59,12 +59,15 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 `signoff/pending`, which CI prints. `signoff/crossldo.limits.toml` is an exact copy of the locked
 limits and is never edited here.
 
-`signoff/crossldo.toml` judges the whole regulator on the schematic netlists. Each drawn cell has its
-own configuration of kind analog: `signoff/gain_stage.toml` checks the gain stage's DRC and LVS and
-holds its extracted netlist to the latch row, `signoff/error_amp.toml` does the same for the error
-amplifier with the pg_low row on its step bench, and `signoff/transconductor.toml` for the
+`signoff/crossldo.toml` judges the whole regulator. Its rows simulate the gain stage's extraction and
+the schematics of the other cells. The error amplifier and the transconductor are drawn too, but on
+their extraction the regulator does not yet settle at every corner, so they stand in
+`signoff/pending`. Each drawn cell has its own configuration of kind analog:
+`signoff/gain_stage.toml` checks the gain stage's DRC and LVS and holds its extracted netlist, loaded
+by the extracted transconductor, to the latch row. `signoff/error_amp.toml` does the same for the
+error amplifier with the pg_low row on its step bench, and `signoff/transconductor.toml` for the
 transconductor with its tail headroom row (see `doc/layout.rst`). `make signoff` runs every
-configuration in `signoff/`.
+configuration in `signoff/` and prints the wall time of each.
 
 ## Getting started
 
