@@ -52,8 +52,10 @@ Characteristics
 
 Corners: tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.5 V, -40 and 125 C, worst-case passives),
 fast_cold and fast_hot (ff, 2.0 V, -40 and 125 C, best-case passives). Load steps are 0 to 50 mA and
-back with 1 us edges into 100 pF. Source: ``signoff run signoff/crossldo.toml`` (schematic) for the
-rows of the specification, ``make review`` for the rest; both on commit 6c3ba9e, 2026-12-24.
+back with 1 us edges into 100 pF. Source: ``signoff run signoff/crossldo.toml`` on commit 6686463
+(2026-12-24), with the gain stage extracted from its layout and the other cells as schematic netlists
+with estimated wire loads. The baseline ratio comes from ``signoff sim signoff/crossldo.toml baseline
+--corner tt`` on commit cf30bc3, because that run could not simulate the baseline.
 
 .. list-table::
    :header-rows: 1
@@ -64,82 +66,77 @@ rows of the specification, ``make review`` for the rest; both on commit 6c3ba9e,
      - Specification
      - Status
    * - VOUT, settled at 0 and 50 mA
-     - 1.2047 V (4.7 mV high)
-     - 2.4 to 7.6 mV high
+     - 5.4 mV high
+     - 2.7 to 9.2 mV high
      - within 24 mV
      - met
    * - Undershoot, 0 to 50 mA
-     - 281 mV
-     - 227 to 363 mV
+     - 204.9 mV
+     - 144 to 291 mV
      - at most 200 mV
-     - unmet
+     - unmet at tt, slow_hot, fast_hot
    * - Overshoot, 50 to 0 mA
-     - 161 mV
-     - 121 to 217 mV
+     - 175.1 mV
+     - 111 to 218.2 mV
      - at most 220 mV
      - met
    * - Recovery to 1%
-     - 4.4 us
-     - 3.0 to 8.3 us
+     - 2.33 us
+     - 2.20 to 3.27 us
      - at most 3 us
-     - unmet
+     - unmet at fast_hot
    * - Phase margin, 0 / 1 / 50 mA
-     - 62 / 72 / 73 deg
-     - 60 to 82 deg
+     - 67.2 / 72.2 / 73.4 deg
+     - 64.3 to 82.2 deg
      - at least 45 deg
      - met
    * - Loop gain, 0 / 1 / 50 mA
-     - 94 / 106 / 92 dB
-     - 53 to 108 dB
+     - 92.9 / 102.1 / 87.8 dB
+     - 50.9 to 104.1 dB
      - at least 50 dB
      - met
-   * - Loop crossover at 50 mA
-     - 212 kHz
-     - 75 to 288 kHz
-     -
-     -
    * - Load regulation, 0 to 50 mA
      -
-     - 0.35 mV at slow_cold, 1.5 V
+     - 0.41 mV at slow_cold, 1.5 V
      - at most 12 mV
      - met
    * - Quiescent current, no load
-     - 99.1 uA
+     - 148.9 uA
      -
      - at most 150 uA at tt
      - met
    * - PSRR at 10 kHz, 50 mA, 1.8 V
      - 41.2 dB
-     - 39.1 to 42.2 dB
+     - 12.1 to 42.2 dB
      - at least 40 dB
-     - unmet at slow_hot
+     - unmet at slow_cold and slow_hot
    * - PSRR at 100 kHz, 50 mA, 1.8 V
      - 15.0 dB
-     - 9.5 to 20.1 dB
+     - -8.1 to 20.0 dB
      - 25 dB (stretch)
      - unmet
    * - Start-up from EN
-     - 7.5 us
-     - 7.2 to 14.8 us
+     - 9.4 us
+     - 7.1 to 14.7 us
      - at most 20 us
      - met
    * - Start-up from a VIN ramp of 10 us
-     - 13.2 us
-     - 11.6 to 13.7 us
+     - 13.0 us
+     - 11.5 to 14.3 us
      - at most 20 us
      - met
-   * - Gain-stage hysteresis, 10 mismatch samples
-     - 0.25 to 0.30 mV
-     - 0.19 to 0.49 mV (``make review``)
+   * - Gain-stage hysteresis, 10 mismatch samples a corner
+     -
+     - 0.41 to 0.9997 mV
      - at most 1 mV
      - met
    * - Undershoot over that of the class-A baseline
-     - 0.35
-     - 0.28 to 0.37
+     - 0.256
+     -
      - below 0.6 (stretch)
-     - met
+     - met at tt
    * - Untrimmed output error, 20 mismatch samples
-     - mean 9.0 mV, -8.5 to 26.4 mV at 3 sigma
+     - -41.4 to 63.2 mV at 3 sigma
      -
      - reported
      -

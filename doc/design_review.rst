@@ -111,7 +111,9 @@ its target is open.
      - Bench gain_stage_ac loaded by the coupling and transconductor at tt, slow_cold, slow_hot (and
        the fast corners).
      - Open. Gain 4.79 at 31.5 MHz (tt), 6.90 at 24.8 MHz (slow_cold), 5.87 at 20.6 MHz (slow_hot),
-       4.58 at 38.2 MHz (fast_cold), 4.76 at 27.3 MHz (fast_hot). Not yet run after extraction.
+       4.58 at 38.2 MHz (fast_cold), 4.76 at 27.3 MHz (fast_hot). On the drawn gain stage
+       (``make review`` on commit cf30bc3): 4.35 at 21.1 MHz (tt), 6.19 at 16.5 MHz (slow_cold), 5.17 at
+       14.0 MHz (slow_hot), 4.17 at 25.9 MHz (fast_cold), 4.26 at 17.8 MHz (fast_hot).
    * - R9
      - medium
      - Any corner: timing start-up or recovery to the first entry into the band passes a start-up that
@@ -147,8 +149,9 @@ Review of the first cut
 The first transistor cut was reviewed as built, and the plan was changed (R12 to R30). The rework of
 the fast path and the main path below was built on load-step transients at the five corners; it was
 not put before a separate reviewer before it was built, and that review is still to be held. The
-figures in the last column come from ``signoff run signoff/crossldo.toml`` on the schematic netlists of
-the reworked circuits (2026-12-24, SIGNOFF OPEN) unless the entry names another run.
+figures in the last column come from ``signoff run signoff/crossldo.toml`` on commit 6686463 and from
+``make review`` (``bench/review.sh``) started on commit cf30bc3, both on 2026-12-24 with the gain
+stage extracted from its layout and the other cells as schematics, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -165,37 +168,37 @@ the reworked circuits (2026-12-24, SIGNOFF OPEN) unless the entry names another 
      - tt, 0 to 50 mA: the transconductor's remainder climbs on a 2 to 4 uA tail, 1.2 mA of pass current at 36 ns, 281 mV.
      - Tail grows from the signal, remainder nodes sized for speed.
      - load_step pass_1m2_ns at every corner; fast_path drive against FB error.
-     - Open. Kept remainder nodes and a tail bootstrapped to its common source: pass_1m2_ns 33.9 ns at tt (load step, sign-off run of this commit's circuits); undershoot 195 mV at tt, 130 to 154 mV cold, 261 and 280 mV hot. The fast_path bench has not been rewritten to print drive against FB error.
+     - Open. pass_1m2_ns 30.2 to 37.3 ns over the corners; undershoot 204.9 mV at tt, 144 and 160 mV cold, 274 and 291 mV hot. fast_path prints the drive into PG against the FB error beside the study's curve: for a 50 mV step 110 uA at tt, 491 uA at slow_cold, 67 uA at slow_hot, 219 uA at fast_cold and 5 uA at fast_hot, against 488 uA in the study. The dead band is a current ratio in weak inversion, so it widens with temperature.
    * - R13
      - high
      - tt and slow_hot, 50 to 0 mA: pull-down and pull-up fire in turn for 3 to 9 us.
      - Fire only in the direction of the error; PG top held where the pass device still conducts.
      - load_step and load_train firing counts each way, PG top, ripple 10 us after each edge.
-     - Partly met. The holds VETO_DN and VETO_UP block firing against the error, and the PG stop and clamp hold PG near rest plus 50 mV; no corner cycles after the edges (recovery 2.33 to 3.02 us). The firing counts are not yet printed by load_step or load_train (measure/firing.py exists and is tested).
+     - Partly met. After the 50 to 0 mA edge the fast path fires only toward the error at every corner (load_step and load_train, 0 to 3 firings toward, none back). After the 0 to 50 mA edge it fires back once at slow_cold (107 uA peak in load_step, 1 and 2 times in load_train). PG tops 0.25 to 0.38 V above its rest level after the falling edge (1.67 V against 1.29 V at tt). The ripple 10 us after each edge is 0.22 mV or less in load_step and load_train at every corner.
    * - R14
      - high
      - The loop bench shows only the main path; the fast path's stability is never shown.
      - Judged on transients; G and N printed as a diagnostic.
      - load_step and load_train firing counts; loop_fast.
-     - Open. loop_fast is not built; the transients at five corners settle.
+     - Partly met. The transients settle at every corner with the nominal devices (ripple above). loop_fast (G with the loop broken at the transconductor's inputs, N from a growing sine at G's -180 deg frequency) gives a peak N G of 0.167 at slow_cold and 0 mA and 0.035 or less elsewhere; unity is not reached at any corner or load. The break is at the cell's input ports, so the coupling network is in N.
    * - R15
      - high
      - slow_cold 1.5 V: the gain stage's swing-clamp bias collapses to VIN.
      - 0.2 V of headroom at slow_cold.
      - Operating-point print of CLAMP_BIAS and clamp currents.
-     - Open. The gain stage is unchanged in this revision.
+     - Open. Not changed. A follower floor at the outputs' rest level needs two NMOS gate-source drops, about 1.5 V at slow_cold, so a shift level with 0.2 V of headroom there cannot keep the clamp level; a lower floor changes the fast path at tt, where the clamp conducts 0.54 uA at rest. Over 10 mismatch samples at slow_cold, gain_stage_offset found no output step in 2 samples on the drawn gain stage.
    * - R16
      - medium
      - slow_cold 1.5 V: the transconductor's input common mode tracks rhigh, 84 mV across the tail.
      - Common mode from a device tracking the PMOS threshold, 0.2 V across the tail.
      - Operating-point print of VIN minus CS.
-     - Met at the operating point, not yet printed by a bench: VCM is one pair Vsg below a node 0.15 V under VIN, and a DC run of the transconductor gave 0.42 V across the tail at slow_cold and 0.41 V at tt.
+     - Met. transconductor_rest prints VIN minus CS on the extracted transconductor: 0.333 V at slow_cold, 0.31 to 0.41 V over the corners (row tail_headroom of signoff/transconductor.toml, at least 0.2 V).
    * - R17
      - medium
      - tt, 20 samples: the untrimmed error was printed as a magnitude; one sample 24.8 mV off.
      - Signed error at 0 and 50 mA; larger divider units; find the systematic offset.
      - accuracy with 20 samples, signed.
-     - Partly met. accuracy prints error_0ma_mv and error_50ma_mv. The divider units and the systematic offset are not changed yet.
+     - Partly met. accuracy prints the signed error at 0 and 50 mA. The divider units are now 8 um by 57 um (half the ratio mismatch of the 4 um units). The 1.61 mV of systematic offset at FB (tt) comes from the output stage: at rest the pull-up and pull-down balance only with DRAIN_REF 11 mV above DRAIN_FB, and the first stage's gain of about 7 refers that to 1.6 mV. A 28 um pull-down instead of 32 um takes it to 0.1 mV at tt, 1.2 mV at slow_cold and 0.2 mV at fast_hot in a DC run, but it is not built. Over 20 samples at tt VOUT lies within 1.195 to 1.211 V at 50 mA, while at 0 mA the DC sweep finds states away from regulation (1.123 to 1.237 V), see doc/failures.rst.
    * - R18
      - medium
      - The settling time accepted a waveform that only passes through the band.
@@ -213,49 +216,49 @@ the reworked circuits (2026-12-24, SIGNOFF OPEN) unless the entry names another 
      - no_latch ran its samples at tt only.
      - The locked row runs at five corners.
      - signoff run, no_latch: 50 runs.
-     - Met. 0.31 to 0.86 mV over the 50 runs (limit 1 mV).
+     - Met on the drawn gain stage. 0.41 to 0.9997 mV over the 50 runs (limit 1 mV), 0.18 to 0.46 mV at the slower sweep, so no sample latches; the margin at slow_hot is 0.3 uV.
    * - R21
      - high
      - A fast path that is off or fully on fires 39 to 69 times after the falling edge.
      - Proportional drive.
      - fast_path swept in error; firing count.
-     - Open as a bench; see R12 and R13.
+     - Partly met. fast_path is swept in error (see R12); after the falling edge the fast path fires at most 3 times, toward the error.
    * - R22
      - high
      - A DC offset deep in conduction tests nothing.
      - loop_fast replaces it.
      - loop_fast.
-     - Open; loop_fast is not built.
+     - Met as a bench. loop_fast is built (see R14).
    * - R23
      - high
      - slow_cold mismatch: a transconductor offset outside the dead band holds its tail on.
      - Offset below 6 mV at 3 sigma at its gates; tail checked on every sample.
      - quiescent with 10 samples at slow_cold and fast_cold printing the tail current.
-     - Open. The dead band is now three times the copy (about 40 mV at the gates at tt), but the copy halves are 4 um2 and the calculated offset is near 10 mV at 3 sigma; not run with samples.
+     - Open. The offset at the transconductor's gates is 4.4 mV sigma from the kit's matching data (13 mV at 3 sigma), written beside the devices; a DC run over 20 samples gave 3.4 mV sigma. Four larger sizings reached 1.6 to 2.4 mV sigma but cost undershoot, overshoot or recovery (doc/failures.rst). The tail at rest over 10 samples: 1.83 to 2.32 uA at slow_cold, 2.13 to 2.66 uA at fast_cold, against 2 uA or less.
    * - R24
      - medium
      - Three ceilings for the fast path's current.
      - One figure: 300 uA or more into PG.
      - fast_path.
-     - Partly met. The pull-down reaches 340 to 450 uA during the rising edge at tt (load-step transients outside the sign-off); the fast_path bench is not rewritten.
+     - Partly met. In the load step the pull-down reaches 287 to 344 uA at tt, slow_hot and fast_cold, 621 uA at slow_cold and 148 uA at fast_hot.
    * - R25
      - high
      - slow_cold, 50 to 0 mA: with PG at VIN the pass device must travel 0.38 V before it conducts.
      - Pull-up stops where the pass device still carries part of the divider current.
      - load_step at slow_cold and fast_hot printing PG top and the dip.
-     - Met on the transients: the stop and clamp hold PG near rest plus 50 mV; dip_after_overshoot 42.7 mV at tt. The PG top is not printed as its own figure.
+     - Open. The stop and clamp keep the pass device conducting, but PG tops 0.25 to 0.38 V above rest after the falling edge, and VOUT dips 40 to 100 mV after its peak (dip_after_overshoot).
    * - R26
      - high
      - 0 and 1 mA: the fast path's own loop reaches -180 deg at a few MHz.
      - Characteristic chosen on a behavioural transient of the whole loop.
      - fast_path and loop_fast with the firing count.
-     - Partly met. The project's behavioural study is in doc/fast_path_study.rst; loop_fast is not built.
+     - Partly met. The behavioural study is in doc/fast_path_study.rst; the transistor fast path departs from its curve (R12), and loop_fast shows no sustained oscillation (R14).
    * - R27
      - high
      - The band of the first R26 table was set at N G = 1.
      - Table at 0.5; band from the whole-loop study.
      - loop_fast.
-     - Open; loop_fast is not built.
+     - Met as a bench; see R14.
    * - R28
      - high
      - The gain stage's pole delays the coupled error, so timed fast-path rows cannot be met.
@@ -267,10 +270,10 @@ the reworked circuits (2026-12-24, SIGNOFF OPEN) unless the entry names another 
      - A path that senses only the rate does not fire on the falling edge.
      - Mix of rate and level chosen on a transient with both edges.
      - Own behavioural transient, then load_step and load_train.
-     - Partly met. The behavioural transient is recorded (doc/fast_path_study.rst); the transistor design keeps a 100 ns coupling with a tenth of the level, and the error amplifier's boost up handles the falling edge (overshoot 117 to 220 mV). load_train was not rerun.
+     - Partly met. The transistor design keeps a 100 ns coupling with a tenth of the level, and the error amplifier's boost up handles the falling edge (overshoot 111 to 218 mV). load_train (0, 50, 0, 50 mA) was run at the five corners; its worst undershoot is 145 to 291 mV, as in the lone step.
    * - R30
      - medium
      - loop_fast took N from a DC sweep.
      - N from a sine at G's -180 deg frequency.
      - loop_fast.
-     - Open; loop_fast is not built.
+     - Met as a bench; see R14.

@@ -22,34 +22,42 @@ when VOUT jumps. Every device is sg13_hv MOS, rhigh or cap_cmim.
 
 ## Results
 
-Figures from `signoff run signoff/crossldo.toml` on the schematic netlists with estimated wire loads
-(run of 2026-12-24 on the circuits of the fast-path rework). No cell is extracted into these rows
-yet: the gain stage and the error amplifier are drawn and pass DRC and LVS in their own configurations,
-but the regulator's rows still simulate their schematics. Each row is judged at the five corners of the specification (tt 1.8 V
-27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and 125 C) unless the row names fewer. The verdict of that
-run is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with its reason.
+Figures from `signoff run signoff/crossldo.toml` on commit 6686463 (2026-12-24). The gain stage is
+extracted from its layout; the error amplifier, transconductor, bias, pass array and divider are
+schematic netlists with estimated wire loads. Each row is judged at the five corners of the
+specification (tt 1.8 V 27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and 125 C) unless it names fewer.
+The verdict is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with its reason.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| function_typical (VOUT error, settled) | at most 24 mV | 5.4 mV | tt | gain stage extracted | met |
+| function | at most 24 mV | 9.2 mV | slow_hot | gain stage extracted | met |
+| undershoot, 0 to 50 mA in 1 us | at most 200 mV | 291 mV | fast_hot | gain stage extracted | unmet (204.9 mV at tt, 144 at slow_cold, 160 at fast_cold, 274 at slow_hot) |
+| overshoot, 50 to 0 mA | at most 220 mV | 218.2 mV | slow_hot | gain stage extracted | met (111 to 175 mV at the other corners) |
+| recovery to 1% | at most 3 us | 3.27 us | fast_hot | gain stage extracted | unmet (2.20 to 2.64 us at the other corners) |
+| phase margin at 0, 1, 50 mA | at least 45 deg | 64.3 deg | fast_cold, 0 mA | gain stage extracted | met |
+| loop gain at 0, 1, 50 mA | at least 50 dB | 50.9 dB | slow_hot, 50 mA | gain stage extracted | met |
+| load regulation, 0 to 50 mA | at most 12 mV | 0.41 mV | slow_cold | gain stage extracted | met |
+| quiescent current | at most 150 uA | 148.9 uA | tt | gain stage extracted | met |
+| PSRR at 10 kHz, 50 mA | at least 40 dB | 12.1 dB | slow_cold | gain stage extracted | unmet (operating point not converged there; 39.8 dB at slow_hot, 41.2 to 42.2 dB elsewhere) |
+| start-up from EN | at most 20 us | 14.7 us | slow_hot | gain stage extracted | met |
+| start-up from a VIN ramp | at most 20 us | 14.3 us | fast_cold | gain stage extracted | met |
+| gain-stage hysteresis, 10 samples a corner | at most 1 mV | 0.9997 mV | slow_hot | gain stage extracted | met, with 0.3 uV to spare |
+| model agreement | at most 15 % | | | | not built |
+| stretch: undershoot against the class-A baseline | at most 0.6 | 0.256 | tt | gain stage extracted | met at tt (`signoff sim ... baseline --corner tt` on commit cf30bc3; the run above could not simulate the baseline) |
+| stretch: PSRR at 100 kHz | at least 25 dB | -8.1 dB | slow_cold | gain stage extracted | unmet |
+| stretch: untrimmed output error, 20 samples | reported | -41.4 to 63.2 mV (3 sigma about the mean) | tt | gain stage extracted | reported; at 0 mA the DC sweep finds states away from regulation (`doc/failures.rst`) |
+
+The run took 8 min 10 s of wall time on 8 cores. The load step at tt takes about 55 s in one ngspice
+thread with the gain stage extracted.
+
+Drawn cells, each from its own configuration (`doc/layout.rst`):
+
+| Cell | Size | Area | Configuration | Verdict |
 |---|---|---|---|---|
-| function_typical (VOUT error, settled) | at most 24 mV | 5.4 mV | tt | met |
-| function | at most 24 mV | 9.2 mV | slow_hot | met |
-| undershoot, 0 to 50 mA in 1 us | at most 200 mV | 280 mV | fast_hot | unmet (195 mV at tt, 130 at slow_cold, 154 at fast_cold, 261 at slow_hot) |
-| overshoot, 50 to 0 mA | at most 220 mV | 219.7 mV | slow_hot | met (117 to 181 mV at the other corners) |
-| recovery to 1% | at most 3 us | 3.02 us | fast_hot | unmet (2.33 to 2.66 us at the other corners) |
-| phase margin at 0, 1, 50 mA | at least 45 deg | 64.2 deg | fast_cold, 0 mA | met |
-| loop gain at 0, 1, 50 mA | at least 50 dB | 50.9 dB | slow_hot, 50 mA | met |
-| load regulation, 0 to 50 mA | at most 12 mV | 0.41 mV | slow_cold | met |
-| quiescent current | at most 150 uA | 148.4 uA | tt | met |
-| PSRR at 10 kHz, 50 mA | at least 40 dB | 12.2 dB | slow_cold | unmet (operating point not converged there; 39.8 dB at slow_hot, 41.2 to 42.2 dB elsewhere) |
-| start-up from EN | at most 20 us | 14.6 us | slow_hot | met |
-| start-up from a VIN ramp | at most 20 us | 13.4 us | fast_cold | met |
-| gain-stage hysteresis, 10 samples | at most 1 mV | 0.86 mV | slow_hot | met |
-| model agreement | at most 15 % | | | not built |
-| stretch: undershoot against the class-A baseline | at most 0.6 | 0.25 | fast_cold | met |
-| stretch: PSRR at 100 kHz | at least 25 dB | -8.0 dB | slow_cold | unmet |
-| stretch: untrimmed output error, 20 samples | reported | -10.1 to 27.5 mV (3 sigma about the mean) | tt | reported |
-
-The whole run took 207 s of wall time on 8 cores, and the load step at tt 44 s in one ngspice thread.
+| gain_stage | 63.0 um x 99.3 um | 6259 um2 | `signoff/gain_stage.toml` | SIGNOFF PASS |
+| error_amp | 162.9 um x 124.4 um | 20,276 um2 | `signoff/error_amp.toml` | SIGNOFF PASS |
+| transconductor | 70.5 um x 136.9 um | 9657 um2 | `signoff/transconductor.toml` | SIGNOFF PASS |
 
 ## Sign-off
 
