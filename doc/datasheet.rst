@@ -141,20 +141,32 @@ with estimated wire loads. The baseline ratio comes from ``signoff sim signoff/c
      - reported
      -
 
-Quiescent current by block at tt, from bench quiescent_blocks: error amplifier 19.8 uA, gain stage
-32.6 uA, transconductor 4.5 uA, bias below 1 nA from VIN, pass device and divider 40.3 uA, and 2 uA
-through IBIAS.
+Quiescent current by block at tt, from bench quiescent_blocks (``make review`` on commit cf30bc3):
+error amplifier 22.8 uA, gain stage 32.6 uA, transconductor 10.1 uA, bias below 1 nA from VIN, pass
+device and divider 81.4 uA (the divider's 40 uA and the pass device's idle current, which the error
+amplifier's 40 uA bleed at VOUT raises), and 2 uA through IBIAS.
 
-Known limitation: over 10 mismatch samples of the load step at slow_cold, 2 did not settle within
-12 us of the 50 to 0 mA edge, and one kept a limit cycle of about 670 kHz at 0 mA (VOUT between 1.10
-and 1.28 V). The nominal devices settle at every corner. The cause is in ``doc/failures.rst``.
+Known limitations, from the same runs:
+
+* Undershoot is above the 200 mV limit at tt and at the hot corners. The transconductor's dead band
+  widens with temperature, and its drive for a 50 mV step at FB falls from 491 uA at slow_cold to
+  5 uA at fast_hot.
+* Recovery takes 3.27 us at fast_hot. Over 10 mismatch samples at fast_cold it takes 2.29 to 3.44 us,
+  and at slow_cold no sample gave a recovery time, because the settled band comes from a DC sweep
+  that can land on states away from regulation at 0 mA.
+* PSRR at 10 kHz misses 40 dB at slow_hot (39.8 dB) and at slow_cold, where the operating point does
+  not converge.
+* The error amplifier and the transconductor are drawn, but the rows above use their schematics: on
+  their extraction the regulator does not settle at every corner (``doc/failures.rst``).
+* The transconductor's offset is 13 mV at 3 sigma from the kit's matching data, and its tail at rest
+  reaches 2.66 uA in one of 10 samples at fast_cold.
 
 Pass device
 -----------
 
 The pass device is 16 units of sg13_hv_pmos with L = 0.45 um and W = 320 um in 32 fingers, 5120 um
 in all. With 0.25 V across it and PG at 0.15 V it carries 52.8 mA at slow_hot and 57.3 mA at
-slow_cold, and its gate presents 10.0 to 11.5 pF (bench pass_gate, ``make review`` on commit 6c3ba9e).
+slow_cold, and its gate presents 10.0 to 11.5 pF (bench pass_gate, ``make review`` on commit cf30bc3).
 
 Area
 ----
