@@ -277,3 +277,83 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - N from a sine at G's -180 deg frequency.
      - loop_fast.
      - Met as a bench; see R14.
+
+Review runs
+-----------
+
+These runs sit outside CI and come from ``make review`` (``bench/review.sh``) started on commit
+cf30bc3 on 2026-12-24, with the gain stage extracted and the other cells as schematics.
+
+Load step with 10 mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Undershoot
+     - Overshoot
+     - Recovery
+     - Settled error
+     - Firings back, rising edge
+     - Ripple 10 us after the falling edge
+   * - slow_cold
+     - 138.8 to 148.3 mV
+     - 98.8 to 126.4 mV
+     - no sample gave a value
+     - 3.0 to 18.9 mV
+     - 1 to 3
+     - 0.05 to 0.93 mV
+   * - fast_cold
+     - 151.3 to 171.2 mV
+     - 104.3 to 137.6 mV
+     - 2.29 to 3.44 us
+     - 0.8 to 14.8 mV
+     - 0
+     - 0.02 to 0.13 mV
+
+At slow_cold the recovery band is taken from the DC sweep, which lands on states away from
+regulation at 0 mA in some samples (``doc/failures.rst``), so no sample printed a recovery time. No
+sample kept a ripple above 1 mV 10 us after an edge, so none shows a limit cycle in the record.
+
+Crossings of the specification's ranges outside the five corners, each block's shortest bench once
+(``bench/crossings.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, 1.5 V, -40 C, best-case passives
+     - ff, 1.5 V, 125 C
+     - ff, 2.0 V, -40 C, worst-case passives
+   * - quiescent_blocks (error amplifier, gain stage, transconductor)
+     - 22.0, 28.8, 9.2 uA
+     - 22.9, 32.5, 10.1 uA
+     - 23.2, 33.1, 10.6 uA
+   * - error_amp_step, PG slew up
+     - 3.78 V/us
+     - 4.43 V/us
+     - 6.22 V/us
+   * - gain_stage_ac
+     - 5.96 at 17.0 MHz
+     - 4.34 at 17.4 MHz
+     - 4.29 at 25.2 MHz
+   * - transconductor_rest, VIN minus CS
+     - 0.218 V
+     - 0.307 V
+     - 0.551 V
+   * - pass_gate, current and gate
+     - 57.3 mA, 10.0 pF
+     - 71.7 mA, 11.0 pF
+     - 154.8 mA, 11.5 pF
+   * - loop at 0 mA, margin and gain
+     - 64.8 deg, 97.0 dB
+     - 67.2 deg, 74.1 dB
+     - 70.9 deg, 96.9 dB
+   * - load_step, undershoot, overshoot and recovery
+     - 151.6 mV, 115.4 mV, 5.35 us
+     - 285.5 mV, 209.2 mV, 3.13 us
+     - 151.7 mV, 146.1 mV, 3.02 us
+
+Every block works at the three crossings. The load step misses the recovery limit at all three and
+the undershoot limit at ff, 1.5 V, 125 C; these cases stand in ``signoff/pending``.
+
