@@ -48,8 +48,8 @@ The verdict is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with it
 | stretch: PSRR at 100 kHz | at least 25 dB | -8.1 dB | slow_cold | gain stage extracted | unmet |
 | stretch: untrimmed output error, 20 samples | reported | -41.4 to 63.2 mV (3 sigma about the mean) | tt | gain stage extracted | reported; at 0 mA the DC sweep finds states away from regulation (`doc/failures.rst`) |
 
-The run took 8 min 10 s of wall time on 8 cores. The load step at tt takes about 55 s in one ngspice
-thread with the gain stage extracted.
+The run took 8 min 10 s of wall time on 8 cores. The load step at tt took 27 and 42 s in one ngspice
+thread in two runs of `make bench-time` on commit 5b1fdc9 (budget 1 minute).
 
 Drawn cells, each from its own configuration (`doc/layout.rst`):
 
@@ -105,19 +105,20 @@ make test      # netlists, draws the layout, runs the tests and the rule checks,
 
 ## Design records
 
-Block figures from `make review` (`bench/review.sh`) on commit 6c3ba9e, 2026-12-24, schematic view.
+Block figures from `make review` (`bench/review.sh`) started on commit cf30bc3, 2026-12-24, with the
+gain stage extracted and the other cells as schematics.
 
 | Record | Value | Run |
 |---|---|---|
 | pass array | 16 units of sg13_hv_pmos, W 320 um (32 fingers), L 0.45 um; 5120 um in all | `netlist/pass_array.spice` |
 | pass current at 0.25 V across, PG at 0.15 V | 52.8 mA at slow_hot, 57.3 mA at slow_cold | `make review`, bench pass_gate |
 | pass gate capacitance at that point | 10.0 pF at slow_hot, 10.9 pF at tt, 11.5 pF at fast_cold | `make review`, bench pass_gate |
-| gain stage gain and bandwidth, loaded | 4.79 at 31.5 MHz at tt; 4.58 to 6.90 at 20.6 to 38.2 MHz over the corners | `make review`, bench gain_stage_ac |
-| fast path, 10 mV step at FB into the real gate | 150 uA never reached; peak 8.8 uA at tt (5.9 to 11.2 uA over the corners) | `make review`, bench fast_path |
-| pass current 1.2 mA after the load edge starts | 35.9 ns at tt, 33.8 to 39.1 ns over the corners (budget 24 ns) | `make review`, bench load_step |
-| loop crossover at 50 mA | 212 kHz at tt, 75 to 288 kHz over the corners | `make review`, bench loop |
-| quiescent current by block at tt | error amplifier 19.8 uA, gain stage 32.6 uA, transconductor 4.5 uA, bias below 1 nA, pass device and divider 40.3 uA, IBIAS 2 uA | `make review`, bench quiescent_blocks |
-| load step run time at tt, one ngspice thread | 23 s (budget 1 minute) | `make bench-time`, wall time |
+| gain stage gain and bandwidth, loaded, drawn | 4.35 at 21.1 MHz at tt; 4.17 to 6.19 at 14.0 to 25.9 MHz over the corners | `make review`, bench gain_stage_ac |
+| fast path drive into the real gate for a 50 mV step at FB | 110 uA at tt; 5 uA at fast_hot to 491 uA at slow_cold | `make review`, bench fast_path |
+| pass current 1.2 mA after the load edge starts | 34.4 ns at tt, 30.2 to 37.3 ns over the corners | `signoff run`, bench load_step |
+| loop crossover at 50 mA | 213 kHz at tt, 75 to 289 kHz over the corners | `make review`, bench loop |
+| quiescent current by block at tt | error amplifier 22.8 uA, gain stage 32.6 uA, transconductor 10.1 uA, bias below 1 nA, pass device and divider 81.4 uA, IBIAS 2 uA | `make review`, bench quiescent_blocks |
+| load step run time at tt, one ngspice thread | 27 and 42 s (budget 1 minute) | `make bench-time`, wall time |
 
 ## Folders
 
