@@ -131,9 +131,9 @@ From ``signoff run signoff/gain_stage.toml`` on commit ff2e9f9 (31 s of wall tim
      - no violation; TopMetal2 is not used, so its rule had nothing to measure
 
 The row's deck is ``bench/latch_drawn.sp``, the latch deck without the cross-coupled ratio, since an
-extracted netlist has none of the device names that the ratio probes. signoff does not judge the row
-yet: its bench loads the gain stage with the transconductor, which has no layout, so signoff reports
-the figure as met on the schematic and fails the row as not measured.
+extracted netlist has none of the device names that the ratio probes. Its bench loads the gain stage
+with the transconductor, and since the transconductor is drawn too, signoff judges the row on both
+extracted cells; ``signoff run signoff/gain_stage.toml`` on commit 5b1fdc9 is checked in CI.
 
 The wiring costs bandwidth. ``signoff sim signoff/gain_stage.toml gain_stage_ac --corner tt`` gives a
 gain of 4.51 with a -3 dB point at 21.5 MHz on the extracted gain stage, against 4.79 and 31.5 MHz on
@@ -257,14 +257,14 @@ from 70.0 to 75.8 fF and VSTOP from 64.5 to 66.3 fF, and shortened the hold, cla
      - 1604 fF in all, 130.9 fF on PG and 295.7 fF on VOUT
    * - LU.b and wide-metal spacing, ``layout/rules.py``
      - no violation
-   * - pg_low on the extracted error amplifier with the pass array's schematic
+   * - pg_low on the extracted error amplifier, PG loaded by the pass array's gate capacitance
      - 0.2 nV (slow_cold) to 0.44 mV (fast_hot), limit 0.15 V, no mismatch samples
 
 The checks come from ``signoff run signoff/error_amp.toml`` on commit fbfd344 (13 s of wall time on
 the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps 100
 mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
-(``bench/error_amp_step.sp``) loads PG with the pass array, which stays schematic, so signoff
-reports the figure as met on the schematic and leaves the row open.
+(``bench/error_amp_step.sp``) loads PG with 11 pF, the pass array's gate capacitance (bench
+pass_gate), so the row runs on the drawn cell alone and signoff judges it.
 
 The step bench run on the extracted cell (``signoff sim signoff/error_amp.toml error_amp_step``) and
 on the schematic (``signoff sim signoff/crossldo.toml error_amp_step --schematic``), both on commit
