@@ -133,7 +133,7 @@ From ``signoff run signoff/gain_stage.toml`` on commit ff2e9f9 (31 s of wall tim
 The row's deck is ``bench/latch_drawn.sp``, the latch deck without the cross-coupled ratio, since an
 extracted netlist has none of the device names that the ratio probes. Its bench loads the gain stage
 with the transconductor, and since the transconductor is drawn too, signoff judges the row on both
-extracted cells; ``signoff run signoff/gain_stage.toml`` on commit 5b1fdc9 is checked in CI.
+extracted cells, and CI runs ``signoff run signoff/gain_stage.toml``.
 
 The wiring costs bandwidth. ``signoff sim signoff/gain_stage.toml gain_stage_ac --corner tt`` gives a
 gain of 4.51 with a -3 dB point at 21.5 MHz on the extracted gain stage, against 4.79 and 31.5 MHz on
