@@ -4,10 +4,8 @@ import argparse
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rules import RuleError, default_layer_map, layer_map, read_top  # noqa: E402
+from rules import RuleError, default_layer_map, layer_map, read_top, region  # noqa: E402
 
 POLY = "GatPoly.drawing"
 POLY_RESISTOR = "PolyRes.drawing"
@@ -21,34 +19,26 @@ GROW = 0.18
 CLOSE = 0.155
 
 
-def shapes(layout, cell, layers, name):
-    layer, datatype = layers[name]
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def patch(path, layers):
     layout, cell = read_top(path)
     for name in (POLY, POLY_RESISTOR, PSD, NSD, EXTBLOCK):
         if name not in layers:
             raise RuleError(f"layer map lacks {name}")
-    resistors = shapes(layout, cell, layers, POLY_RESISTOR)
+    resistors = region(layout, cell, layers, POLY_RESISTOR)
     if resistors.is_empty():
         print(f"{path}: no rhigh, unchanged")
         return 0
-    bodies = (shapes(layout, cell, layers, POLY).interacting(resistors) + resistors).merged()
+    bodies = (region(layout, cell, layers, POLY).interacting(resistors) + resistors).merged()
     grow = round(GROW / layout.dbu)
     close = round(CLOSE / layout.dbu)
     implant = bodies.sized(grow)
-    psd = shapes(layout, cell, layers, PSD)
+    psd = region(layout, cell, layers, PSD)
     if not (implant - psd).is_empty():
         raise RuleError(f"{path}: an rhigh lies partly outside pSD, so it is not an rhigh from the kit's generator")
     block = implant.sized(close).sized(-close)
-    for name, region in ((NSD, implant), (EXTBLOCK, block)):
+    for name, added in ((NSD, implant), (EXTBLOCK, block)):
         layer, datatype = layers[name]
-        cell.shapes(layout.layer(layer, datatype)).insert(region)
+        cell.shapes(layout.layer(layer, datatype)).insert(added)
     layout.write(path)
     print(f"{path}: nSD and EXTBlock over {resistors.count()} rhigh bodies")
     return 0
