@@ -54,8 +54,8 @@ Corners: tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.5 V, -40 and 125 C, wor
 fast_cold and fast_hot (ff, 2.0 V, -40 and 125 C, best-case passives). Load steps are 0 to 50 mA and
 back with 1 us edges into 100 pF. Source: ``signoff run signoff/crossldo.toml`` on commit 6686463
 (2026-12-24), with the gain stage extracted from its layout and the other cells as schematic netlists
-with estimated wire loads. The baseline ratio comes from ``signoff sim signoff/crossldo.toml baseline
---corner tt`` on commit cf30bc3, because that run could not simulate the baseline.
+with estimated wire loads. The baseline ratio comes from the same command run by CI on commit c647ba3
+(tt from ``signoff sim`` on commit cf30bc3), because the first run could not simulate the baseline.
 
 .. list-table::
    :header-rows: 1
@@ -132,9 +132,9 @@ with estimated wire loads. The baseline ratio comes from ``signoff sim signoff/c
      - met
    * - Undershoot over that of the class-A baseline
      - 0.256
-     -
+     - 0.208 to 0.262
      - below 0.6 (stretch)
-     - met at tt
+     - met
    * - Untrimmed output error, 20 mismatch samples
      - -41.4 to 63.2 mV at 3 sigma
      -

@@ -44,7 +44,7 @@ The verdict is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with it
 | start-up from a VIN ramp | at most 20 us | 14.3 us | fast_cold | gain stage extracted | met |
 | gain-stage hysteresis, 10 samples a corner | at most 1 mV | 0.9997 mV | slow_hot | gain stage extracted | met, with 0.3 uV to spare |
 | model agreement | at most 15 % | | | | not built |
-| stretch: undershoot against the class-A baseline | at most 0.6 | 0.256 | tt | gain stage extracted | met at tt (`signoff sim ... baseline --corner tt` on commit cf30bc3; the run above could not simulate the baseline) |
+| stretch: undershoot against the class-A baseline | at most 0.6 | 0.262 | fast_cold | gain stage extracted | met, 0.208 to 0.262 (CI's `signoff run` on commit c647ba3; the run above could not simulate the baseline) |
 | stretch: PSRR at 100 kHz | at least 25 dB | -8.1 dB | slow_cold | gain stage extracted | unmet |
 | stretch: untrimmed output error, 20 samples | reported | -41.4 to 63.2 mV (3 sigma about the mean) | tt | gain stage extracted | reported; at 0 mA the DC sweep finds states away from regulation (`doc/failures.rst`) |
 
