@@ -2,6 +2,7 @@
 A measurement that fails prints its reason on stderr and exits with status 1, after the figures it could make."""
 
 import argparse
+import os
 import re
 import sys
 
@@ -41,3 +42,13 @@ def run(program, groups):
     except MeasureError as error:
         print(f"{program}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def bench_folder(program, arguments):
+    """The run folder named on the command line, or else $SIGNOFF_DIR."""
+    if len(arguments) > 1:
+        raise SystemExit(f"usage: python3 -m measure.{program} [FOLDER]")
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit(f"measure.{program}: give a folder or set SIGNOFF_DIR")
+    return folder

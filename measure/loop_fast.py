@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from measure.benches import report
+from measure.cli import bench_folder
 from measure.crossing import crossings
 from measure.waveform import MeasureError, read_complex, read_real
 
@@ -115,12 +116,7 @@ def bench_figures(folder):
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    if len(arguments) > 1:
-        raise SystemExit("usage: python3 -m measure.loop_fast [FOLDER]")
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("measure.loop_fast: give a folder or set SIGNOFF_DIR")
+    folder = bench_folder("loop_fast", sys.argv[1:] if argv is None else argv)
     printed, failed = report([bench_figures(folder)])
     if failed or printed == 0:
         sys.exit(1)

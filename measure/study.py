@@ -8,6 +8,7 @@ import numpy as np
 
 from measure import firing, load_step
 from measure.benches import report
+from measure.cli import bench_folder
 from measure.waveform import read_real
 
 # bench/fast_path_study.sp, the same edges as bench/load_step.sp
@@ -65,12 +66,7 @@ def study_figures(folder):
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    if len(arguments) > 1:
-        raise SystemExit("usage: python3 -m measure.study [FOLDER]")
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("measure.study: give a folder or set SIGNOFF_DIR")
+    folder = bench_folder("study", sys.argv[1:] if argv is None else argv)
 
     printed, failed = report([step_figures(folder), study_figures(folder)])
     if failed or printed == 0:
