@@ -703,13 +703,14 @@ set spine_ends [draw_tracks]
 # Capacitors
 
 # cap_cmim is limited to 30 um by the generator's own check, so its limit is raised
-# to the 70 um that the Miller capacitors need.
-proc capacitor {name size x y} {
+# to the 70 um that the Miller capacitors need. A capacitor is square unless a length is given.
+proc capacitor {name size x y {length ""}} {
+    if {$length eq ""} { set length $size }
     set parameters [sg13g2::cap_cmim_defaults]
     dict set parameters wmax 75
     dict set parameters lmax 75
     dict set parameters w $size
-    dict set parameters l $size
+    dict set parameters l $length
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::cap_cmim $name {*}$parameters
     return [expr {$x + $size + 1.2}]
@@ -768,9 +769,9 @@ set right [expr {max($hold_right, $x)}]
 
 # Miller capacitors, plates joined across the gap on Metal5 and TopMetal1
 set miller_base [expr {$cap_base + 43.2 + 4.0}]
-set x [capacitor cmiller1 70 1.0 $miller_base]
+set x [capacitor cmiller1 66.5 1.0 $miller_base 70]
 set miller_gap $x
-set x [capacitor cmiller2 70 [expr {$x + 2.0}] $miller_base]
+set x [capacitor cmiller2 66.5 [expr {$x + 2.0}] $miller_base 70]
 rect m5 [expr {$miller_gap - 0.5}] [expr {$miller_base + 20.0}] [expr {$miller_gap + 2.5}] [expr {$miller_base + 50.0}]
 rect m6 [expr {$miller_gap - 1.5}] [expr {$miller_base + 20.0}] [expr {$miller_gap + 3.5}] [expr {$miller_base + 50.0}]
 top_lead PG $miller_base

@@ -546,12 +546,13 @@ N 6050 -1460 6060 -1460 {lab=VIN}
 N 6010 -1420 5990 -1420 {lab=ENA}
 C {devices/lab_pin.sym} 5990 -1420 0 0 {name=l18 sig_type=std_logic lab=ENA}
 N 6050 -1390 6050 -700 {lab=PG}
-C {sg13g2_pr/cap_cmim.sym} 6250 -620 0 0 {name=CMILLER1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
-T {two of 7.4 pF,
-PG dominant} 6265 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6250 -620 0 0 {name=CMILLER1 model=cap_cmim w=66.5e-6 l=70e-6 m=1 spiceprefix=X}
+T {two of 7.0 pF, PG dominant;
+66.5 um wide: 41 dB PSRR at
+10 kHz at slow_hot} 6265 -580 0 0 0.2 0.2 {}
 N 6250 -700 6250 -650 {lab=PG}
 N 6250 -590 6250 -540 {lab=VOUT}
-C {sg13g2_pr/cap_cmim.sym} 6450 -620 0 0 {name=CMILLER2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6450 -620 0 0 {name=CMILLER2 model=cap_cmim w=66.5e-6 l=70e-6 m=1 spiceprefix=X}
 N 6450 -700 6450 -650 {lab=PG}
 N 6450 -590 6450 -540 {lab=VOUT}
 N 6250 -540 6450 -540 {lab=VOUT}
