@@ -76,7 +76,7 @@ float on rhigh and are driven across through cap_cmim:
 
 On an error both first-stage nodes move the same way for both gates. For example, VOUT high makes
 DRAIN_FB fall and PULLUP_BIAS fall, so both gates fall, the pull-up turns on harder, the pull-down
-turns off and PG rises. CMILLER1 and CMILLER2 (2 x 7.4 pF from PG to VOUT) make PG the dominant pole.
+turns off and PG rises. CMILLER1 and CMILLER2 (2 x 7.0 pF from PG to VOUT, 66.5 by 70 um) make PG the dominant pole.
 
 Two class-B boosts help PG slew on large errors. Each mirrors a remainder, a quarter of one
 first-stage diode current less a share of the other:
