@@ -482,6 +482,7 @@ set x [mos pulldown nmos 8 16 4 [expr {$x + 0.6}]]
 # remainder devices under their spines
 set x [mos remupdiode nmos 1 1 1 [expr {max($x + 0.6, $rem_up_x - 3.3)}]]
 set x [mos upsense nmos 4 1 2 [expr {$x + 0.6}]]
+set x [mos stopfast nmos 1 2 1 [expr {$x + 0.6}]]
 set x [mos holdupsense nmos 4 1 1 [expr {max($x + 0.6, $rem_down_x - 7.0)}]]
 set x [mos remdowndiode nmos 1 1 1 [expr {$x + 0.6}]]
 set x [mos boostdown nmos 2.665 1 3 [expr {$x + 0.6}]]
@@ -588,11 +589,13 @@ gates bleeddiode BLEED_BIAS
 sd bleed [concat [lrepeat 5 VSS VOUT] VSS]
 gates bleed BLEED_BIAS
 
-# MBOOSTUPMIRROR and MHOLDDOWNSENSE, MREMUPDIODE, then MHOLDUPSENSE, MREMDOWNDIODE and MBOOSTDOWN
+# MBOOSTUPMIRROR and MHOLDDOWNSENSE, MREMUPDIODE, MSTOPFAST, then MHOLDUPSENSE, MREMDOWNDIODE and MBOOSTDOWN
 sd upsense {HOLD_DOWN_BIAS VSS BOOST_UP_BIAS}
 gates upsense REM_UP
 sd remupdiode {VSS ^REM_UP}
 gates remupdiode REM_UP
+sd stopfast {STOP_TAIL VSS}
+gates stopfast REM_UP
 sd holdupsense {HOLD_UP_BIAS VSS}
 gates holdupsense REM_DOWN
 sd remdowndiode {VSS ^REM_DOWN}

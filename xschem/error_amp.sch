@@ -83,7 +83,8 @@ N 5600 -280 5850 -280 {lab=VSS}
 N 5850 -280 6620 -280 {lab=VSS}
 N 6620 -280 6740 -280 {lab=VSS}
 N 6740 -280 7150 -280 {lab=VSS}
-N 7150 -280 8370 -280 {lab=VSS}
+N 7150 -280 7370 -280 {lab=VSS}
+N 7370 -280 8370 -280 {lab=VSS}
 N 8370 -280 8570 -280 {lab=VSS}
 N 8570 -280 8870 -280 {lab=VSS}
 N 8870 -280 9070 -280 {lab=VSS}
@@ -606,7 +607,8 @@ N 7050 -870 7050 -840 {lab=STOP_TAIL}
 N 7270 -870 7270 -840 {lab=STOP_TAIL}
 N 7050 -840 7150 -840 {lab=STOP_TAIL}
 N 7150 -840 7270 -840 {lab=STOP_TAIL}
-N 7150 -840 7150 -430 {lab=STOP_TAIL}
+N 7150 -840 7150 -460 {lab=STOP_TAIL}
+N 7150 -460 7150 -430 {lab=STOP_TAIL}
 C {devices/lab_wire.sym} 7140 -840 0 0 {name=l26 sig_type=std_logic lab=STOP_TAIL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7130 -400 0 0 {name=MSTOPTAIL w=16u l=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {comparator tail,
@@ -618,6 +620,20 @@ N 7150 -360 7150 -280 {lab=VSS}
 N 7150 -400 7160 -400 {lab=VSS}
 N 7160 -400 7160 -360 {lab=VSS}
 N 7150 -360 7160 -360 {lab=VSS}
+N 7150 -460 7370 -460 {lab=STOP_TAIL}
+N 7370 -460 7370 -430 {lab=STOP_TAIL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7390 -400 0 1 {name=MSTOPFAST w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half the REM_UP diode's
+current joins the tail while
+the boost is on, so the stop
+acts in tens of ns; off at rest} 7440 -370 0 0 0.2 0.2 {}
+N 7410 -400 7440 -400 {lab=REM_UP}
+C {devices/lab_pin.sym} 7440 -400 0 1 {name=l40 sig_type=std_logic lab=REM_UP}
+N 7370 -370 7370 -350 {lab=VSS}
+N 7370 -350 7370 -280 {lab=VSS}
+N 7370 -400 7360 -400 {lab=VSS}
+N 7360 -400 7360 -350 {lab=VSS}
+N 7360 -350 7370 -350 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7250 -1420 0 0 {name=MSTOPDIODE w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 7270 -1500 7270 -1460 {lab=VIN}
 N 7270 -1460 7270 -1450 {lab=VIN}
