@@ -52,10 +52,9 @@ Characteristics
 
 Corners: tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.5 V, -40 and 125 C, worst-case passives),
 fast_cold and fast_hot (ff, 2.0 V, -40 and 125 C, best-case passives). Load steps are 0 to 50 mA and
-back with 1 us edges into 100 pF. Source: ``signoff run signoff/crossldo.toml`` on commit 6686463
+back with 1 us edges into 100 pF. Source: ``signoff run signoff/crossldo.toml`` on commit a7370ba
 (2026-12-24), with the gain stage extracted from its layout and the other cells as schematic netlists
-with estimated wire loads. The baseline ratio comes from the same command run by CI on commit c647ba3
-(tt from ``signoff sim`` on commit cf30bc3), because the first run could not simulate the baseline.
+with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -66,32 +65,32 @@ with estimated wire loads. The baseline ratio comes from the same command run by
      - Specification
      - Status
    * - VOUT, settled at 0 and 50 mA
-     - 5.4 mV high
+     - 5.3 mV high
      - 2.7 to 9.2 mV high
      - within 24 mV
      - met
    * - Undershoot, 0 to 50 mA
-     - 204.9 mV
-     - 144 to 291 mV
+     - 206.4 mV
+     - 144.6 to 293.8 mV
      - at most 200 mV
      - unmet at tt, slow_hot, fast_hot
    * - Overshoot, 50 to 0 mA
-     - 175.1 mV
-     - 111 to 218.2 mV
+     - 192.2 mV
+     - 109.4 to 216.6 mV
      - at most 220 mV
      - met
    * - Recovery to 1%
-     - 2.33 us
-     - 2.20 to 3.27 us
+     - 2.18 us
+     - 1.70 to 3.16 us
      - at most 3 us
-     - unmet at fast_hot
+     - unmet at fast_hot and slow_cold
    * - Phase margin, 0 / 1 / 50 mA
-     - 67.2 / 72.2 / 73.4 deg
-     - 64.3 to 82.2 deg
+     - 66.5 / 71.7 / 73.0 deg
+     - 63.7 to 81.9 deg
      - at least 45 deg
      - met
    * - Loop gain, 0 / 1 / 50 mA
-     - 92.9 / 102.1 / 87.8 dB
+     - 92.9 / 102.2 / 87.8 dB
      - 50.9 to 104.1 dB
      - at least 50 dB
      - met
@@ -106,23 +105,23 @@ with estimated wire loads. The baseline ratio comes from the same command run by
      - at most 150 uA at tt
      - met
    * - PSRR at 10 kHz, 50 mA, 1.8 V
-     - 41.2 dB
-     - 12.1 to 42.2 dB
+     - 42.0 dB
+     - 41.1 to 43.2 dB
      - at least 40 dB
-     - unmet at slow_cold and slow_hot
+     - met
    * - PSRR at 100 kHz, 50 mA, 1.8 V
-     - 15.0 dB
-     - -8.1 to 20.0 dB
+     - 15.1 dB
+     - 9.8 to 20.0 dB
      - 25 dB (stretch)
      - unmet
    * - Start-up from EN
-     - 9.4 us
-     - 7.1 to 14.7 us
+     - 9.0 us
+     - 7.7 to 14.4 us
      - at most 20 us
      - met
    * - Start-up from a VIN ramp of 10 us
-     - 13.0 us
-     - 11.5 to 14.3 us
+     - 12.3 us
+     - 10.9 to 14.1 us
      - at most 20 us
      - met
    * - Gain-stage hysteresis, 10 mismatch samples a corner
@@ -131,12 +130,12 @@ with estimated wire loads. The baseline ratio comes from the same command run by
      - at most 1 mV
      - met
    * - Undershoot over that of the class-A baseline
-     - 0.256
-     - 0.208 to 0.262
+     - 0.258
+     - 0.209 to 0.264
      - below 0.6 (stretch)
      - met
    * - Untrimmed output error, 20 mismatch samples
-     - -41.4 to 63.2 mV at 3 sigma
+     - -7.0 to 17.2 mV at 3 sigma
      -
      - reported
      -
@@ -151,13 +150,12 @@ Known limitations, from the same runs:
 * Undershoot is above the 200 mV limit at tt and at the hot corners. The transconductor's dead band
   widens with temperature, and its drive for a 50 mV step at FB falls from 491 uA at slow_cold to
   5 uA at fast_hot.
-* Recovery takes 3.27 us at fast_hot. Over 10 mismatch samples at fast_cold it takes 2.29 to 3.44 us,
-  and at slow_cold no sample gave a recovery time, because the settled band comes from a DC sweep
-  that can land on states away from regulation at 0 mA.
-* PSRR at 10 kHz misses 40 dB at slow_hot (39.8 dB) and at slow_cold, where the operating point does
-  not converge.
+* Recovery takes 3.16 us at fast_hot and 3.01 us at slow_cold. During the 1 us fall the error
+  amplifier's boost up works in bursts, so the figure moves by tenths of a microsecond with small
+  changes (``doc/failures.rst``).
 * The error amplifier and the transconductor are drawn, but the rows above use their schematics: on
-  their extraction the regulator does not settle at every corner (``doc/failures.rst``).
+  the error amplifier's extraction the overshoot at fast_hot is 281.9 mV, past the limit, and the
+  recovery 3.5 to 4.2 us at tt, slow_cold and slow_hot (``doc/failures.rst``).
 * The transconductor's offset is 13 mV at 3 sigma from the kit's matching data, and its tail at rest
   reaches 2.66 uA in one of 10 samples at fast_cold.
 

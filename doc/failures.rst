@@ -283,14 +283,74 @@ DC sweeps on the extracted cells hung
    shunt is not used. The regulator's rows simulate the error amplifier and the transconductor as
    schematics again, and with only the gain stage drawn the 20 samples at tt finish in 7 minutes.
 
-DC states away from regulation at 0 mA (open)
-   Over 20 mismatch samples at tt (gain stage drawn, accuracy bench), VOUT at 50 mA lies between
-   1.195 and 1.211 V, but at 0 mA between 1.123 and 1.237 V. At 0 mA only the divider and the 40 uA
-   bleed load VOUT, and the DC sweep can settle where the error amplifier's boost remainders and the
-   blanking holds are partly on, which the transient after a load edge does not reach. The same
-   states showed in the load step on the drawn error amplifier, where VOUT stayed 72 mV high after
-   the 50 to 0 mA edge. Not fixed: the remainders and holds need a DC state of their own that no
-   sample can leave, for example a small standing current that keeps each remainder off at rest.
+DC states away from regulation at 0 mA
+   Over 20 mismatch samples at tt (gain stage drawn, accuracy bench), VOUT at 50 mA lay between
+   1.195 and 1.211 V, but at 0 mA between 1.123 and 1.237 V, and the PSRR bench at slow_cold read
+   12.1 dB at 10 kHz from an operating point with VOUT at 1.062 V. In both, Newton, gmin stepping and
+   source stepping failed and ngspice took the operating point from its transient fallback, which by
+   default runs 10 us. The regulator is not settled by then: a transient from zero at slow_cold and
+   50 mA reaches 1.2038 V by 20 us, with PG at 0.564 V, where the fallback had left PG at 0.568 V and
+   VOUT 142 mV low. The regulator benches now give the fallback 60 us (``optran``). The same 20
+   samples then lie between 1.1958 and 1.2118 V at 0 mA, the sweep takes 54 s in place of about 7
+   minutes, and PSRR at slow_cold reads 40.4 dB (``signoff sim`` runs of 2026-12-24, commit c29226d).
+   The load step in which VOUT stayed 72 mV high on the drawn error amplifier is a different failure:
+   it came from the transient, not the DC sweep (see the boost-up entry below).
+
+Supply rejection 0.2 dB short at slow_hot
+   With the operating point settled, PSRR at 10 kHz and 50 mA read 39.8 dB at slow_hot against
+   40 dB, and 41.2 to 42.2 dB elsewhere. Loop gain at 10 kHz sets it, and the Miller capacitors set
+   the loop's crossover. Both were made 66.5 by 70 um in place of 70 by 70 um (7.0 pF each), which
+   gives 41.1 to 43.2 dB and keeps 63.7 degrees of margin. At 63 um the margin was 62.8 degrees but
+   recovery at slow_cold rose to 3.50 us, so 66.5 um was kept (the PSRR, loop and load-step decks of
+   ``signoff sim`` rerun on 2026-12-24 with the capacitor changed in a copy of the netlist).
+
+A cycle at 0 mA: the stop acted 100 ns late
+   On the error amplifier's extraction the load step at tt kept a relaxation cycle after the 50 to
+   0 mA edge, 1 us a period, with VOUT between 1.10 and 1.29 V; fast_hot, slow_cold and fast_cold
+   cycled likewise (201 to 351 mV of ripple 10 us after the edge). With the 66.5 um Miller
+   capacitors the schematic did the same after a VIN ramp at fast_hot (VOUT between 1.03 and 1.31 V,
+   about 16 us a period, no start-up time). In each cycle the boost up drove PG 100 to 300 mV past
+   VSTOP, because the stop comparator runs on a tail of about 1 uA and its output needed about 100 ns
+   to swing; the pass device then turned fully off, the bleed pulled VOUT 130 mV low, the boost down
+   pulled PG back to its rest level and VOUT rose past the band again. MSTOPFAST (1u/2u, gate
+   REM_UP) now adds half the boost-up remainder's current to the comparator's tail, so the stop is
+   fast while the boost is on and costs nothing at rest. The cycles stopped at all five corners on the
+   extraction (0.06 to 0.33 mV of ripple) and in the VIN-ramp start-up (10.9 us at fast_hot). A
+   device of 1u/1u, the whole remainder current, left a cycle in the load step at fast_hot and made
+   the start-up's DC sweep fail at three corners; it was not kept. The comparator's threshold now
+   moves down as its tail grows, so the stop holds PG lower while the boost is strong.
+
+The boost up works in bursts through the first stage's pole (open)
+   During the 1 us fall from 50 to 0 mA, PG must rise about 0.7 V while the load still flows, and the
+   25 to 40 uA that this takes can only come from the boost-up remainder. On the schematic at
+   fast_hot VOUT swings between 1.19 and 1.36 V with a period of about 350 ns during the ramp: each
+   burst pulls PG up, VOUT falls fast because the load is still large, the remainder turns off, and
+   VOUT rises again. The overshoot is set by where the last burst falls at the end of the ramp, which
+   is why it and the recovery time jump with small changes. The boost reaches PG from the first
+   stage, whose cross-coupled load (24 over 32) leaves about a quarter of a diode's conductance on
+   DRAIN_FB and DRAIN_REF, about 1 pF each: a pole near 2 MHz. Through the Miller capacitors the boost
+   integrates onto VOUT, and a boost that gives the ramp's 30 uA for 40 mV at FB crosses over near
+   5 MHz, above that pole. Tried on the error amplifier's extraction at fast_hot and slow_hot, each
+   with MSTOPFAST, in copies of the run's netlist (2026-12-24):
+
+   * boost up of 28 and 20 times in place of 40: overshoot 247 to 275 mV at fast_hot, 245 and
+     264 mV at slow_hot;
+   * the same with the boost-up remainder subtracting 3.6 or 3.15 times the FB side: 247 to 306 mV
+     at fast_hot, recovery up to 9.4 us;
+   * 2, 5 and 10 kohm in the source of MBOOSTUP: 196 to 314 mV at fast_hot, 250 to 285 mV at
+     slow_hot;
+   * 50 to 400 fF from VOUT to REM_UP, a lead on the boost: 197 to 422 mV at fast_hot, 171 to
+     284 mV at slow_hot, with no trend;
+   * the pull-up's AC coupling made two and three times slower, or CPULLUP twice as large: 280 to
+     291 mV at fast_hot;
+   * removing the extraction's wiring capacitors of the error amplifier a group at a time (REM_UP,
+     the first-stage drains, BOOST_UP_BIAS, the pull-up gate, the stop, REM_DOWN, the tail): 290 to
+     315 mV; removing all of them: 147 mV.
+
+   The overshoot at fast_hot is 184 mV on the schematic and 282 mV on the extraction (load step on
+   commit a7370ba), so the regulator's rows keep the schematic. A stable boost needs sensing faster
+   than the first stage, for example from the gain stage's outputs, or a first stage whose pole rises
+   with the signal. Neither is built.
 
 Schematics and netlists
 -----------------------

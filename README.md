@@ -22,7 +22,7 @@ when VOUT jumps. Every device is sg13_hv MOS, rhigh or cap_cmim.
 
 ## Results
 
-Figures from `signoff run signoff/crossldo.toml` on commit 6686463 (2026-12-24). The gain stage is
+Figures from `signoff run signoff/crossldo.toml` on commit a7370ba (2026-12-24). The gain stage is
 extracted from its layout; the error amplifier, transconductor, bias, pass array and divider are
 schematic netlists with estimated wire loads. Each row is judged at the five corners of the
 specification (tt 1.8 V 27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and 125 C) unless it names fewer.
@@ -30,25 +30,25 @@ The verdict is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with it
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| function_typical (VOUT error, settled) | at most 24 mV | 5.4 mV | tt | gain stage extracted | met |
+| function_typical (VOUT error, settled) | at most 24 mV | 5.3 mV | tt | gain stage extracted | met |
 | function | at most 24 mV | 9.2 mV | slow_hot | gain stage extracted | met |
-| undershoot, 0 to 50 mA in 1 us | at most 200 mV | 291 mV | fast_hot | gain stage extracted | unmet (204.9 mV at tt, 144 at slow_cold, 160 at fast_cold, 274 at slow_hot) |
-| overshoot, 50 to 0 mA | at most 220 mV | 218.2 mV | slow_hot | gain stage extracted | met (111 to 175 mV at the other corners) |
-| recovery to 1% | at most 3 us | 3.27 us | fast_hot | gain stage extracted | unmet (2.20 to 2.64 us at the other corners) |
-| phase margin at 0, 1, 50 mA | at least 45 deg | 64.3 deg | fast_cold, 0 mA | gain stage extracted | met |
+| undershoot, 0 to 50 mA in 1 us | at most 200 mV | 293.8 mV | fast_hot | gain stage extracted | unmet (206.4 mV at tt, 144.6 at slow_cold, 161.7 at fast_cold, 276.0 at slow_hot) |
+| overshoot, 50 to 0 mA | at most 220 mV | 216.6 mV | slow_hot | gain stage extracted | met (109 to 192 mV at the other corners) |
+| recovery to 1% | at most 3 us | 3.16 us | fast_hot | gain stage extracted | unmet (3.01 us at slow_cold, 1.70 to 2.38 us at the other corners) |
+| phase margin at 0, 1, 50 mA | at least 45 deg | 63.7 deg | fast_cold, 0 mA | gain stage extracted | met |
 | loop gain at 0, 1, 50 mA | at least 50 dB | 50.9 dB | slow_hot, 50 mA | gain stage extracted | met |
 | load regulation, 0 to 50 mA | at most 12 mV | 0.41 mV | slow_cold | gain stage extracted | met |
 | quiescent current | at most 150 uA | 148.9 uA | tt | gain stage extracted | met |
-| PSRR at 10 kHz, 50 mA | at least 40 dB | 12.1 dB | slow_cold | gain stage extracted | unmet (operating point not converged there; 39.8 dB at slow_hot, 41.2 to 42.2 dB elsewhere) |
-| start-up from EN | at most 20 us | 14.7 us | slow_hot | gain stage extracted | met |
-| start-up from a VIN ramp | at most 20 us | 14.3 us | fast_cold | gain stage extracted | met |
+| PSRR at 10 kHz, 50 mA | at least 40 dB | 41.1 dB | slow_hot | gain stage extracted | met (41.5 to 43.2 dB elsewhere) |
+| start-up from EN | at most 20 us | 14.4 us | slow_hot | gain stage extracted | met |
+| start-up from a VIN ramp | at most 20 us | 14.1 us | slow_hot | gain stage extracted | met |
 | gain-stage hysteresis, 10 samples a corner | at most 1 mV | 0.9997 mV | slow_hot | gain stage extracted | met, with 0.3 uV to spare |
 | model agreement | at most 15 % | | | | not built |
-| stretch: undershoot against the class-A baseline | at most 0.6 | 0.262 | fast_cold | gain stage extracted | met, 0.208 to 0.262 (CI's `signoff run` on commit c647ba3; the run above could not simulate the baseline) |
-| stretch: PSRR at 100 kHz | at least 25 dB | -8.1 dB | slow_cold | gain stage extracted | unmet |
-| stretch: untrimmed output error, 20 samples | reported | -41.4 to 63.2 mV (3 sigma about the mean) | tt | gain stage extracted | reported; at 0 mA the DC sweep finds states away from regulation (`doc/failures.rst`) |
+| stretch: undershoot against the class-A baseline | at most 0.6 | 0.264 | fast_cold | gain stage extracted | met, 0.209 to 0.264 |
+| stretch: PSRR at 100 kHz | at least 25 dB | 9.8 dB | slow_hot | gain stage extracted | unmet (13.0 to 20.0 dB elsewhere) |
+| stretch: untrimmed output error, 20 samples | reported | -7.0 to 17.2 mV (3 sigma about the mean) | tt | gain stage extracted | reported |
 
-The run took 8 min 10 s of wall time on 8 cores. The load step at tt took 27 and 42 s in one ngspice
+The run took 6 min 42 s of wall time on 8 cores. The load step at tt took 27 and 42 s in one ngspice
 thread in two runs of `make bench-time` on commit 5b1fdc9 (budget 1 minute).
 
 Drawn cells, each from its own configuration (`doc/layout.rst`):
