@@ -168,7 +168,7 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - tt, 0 to 50 mA: the transconductor's remainder climbs on a 2 to 4 uA tail, 1.2 mA of pass current at 36 ns, 281 mV.
      - Tail grows from the signal, remainder nodes sized for speed.
      - load_step pass_1m2_ns at every corner; fast_path drive against FB error.
-     - Open. pass_1m2_ns 30.2 to 37.3 ns over the corners; undershoot 204.9 mV at tt, 144 and 160 mV cold, 274 and 291 mV hot. fast_path prints the drive into PG against the FB error beside the study's curve: for a 50 mV step 110 uA at tt, 491 uA at slow_cold, 67 uA at slow_hot, 219 uA at fast_cold and 5 uA at fast_hot, against 488 uA in the study. The dead band is a current ratio in weak inversion, so it widens with temperature.
+     - Open. pass_1m2_ns 30.2 to 37.3 ns over the corners; undershoot 206.4 mV at tt, 144.6 and 161.7 mV cold, 276.0 and 293.8 mV hot (signoff run on commit a7370ba). fast_path prints the drive into PG against the FB error beside the study's curve: for a 50 mV step 110 uA at tt, 491 uA at slow_cold, 67 uA at slow_hot, 219 uA at fast_cold and 5 uA at fast_hot, against 488 uA in the study. The dead band is a current ratio in weak inversion, so it widens with temperature.
    * - R13
      - high
      - tt and slow_hot, 50 to 0 mA: pull-down and pull-up fire in turn for 3 to 9 us.
@@ -198,7 +198,7 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - tt, 20 samples: the untrimmed error was printed as a magnitude; one sample 24.8 mV off.
      - Signed error at 0 and 50 mA; larger divider units; find the systematic offset.
      - accuracy with 20 samples, signed.
-     - Partly met. accuracy prints the signed error at 0 and 50 mA. The divider units are now 8 um by 57 um (half the ratio mismatch of the 4 um units). The 1.61 mV of systematic offset at FB (tt) comes from the output stage: at rest the pull-up and pull-down balance only with DRAIN_REF 11 mV above DRAIN_FB, and the first stage's gain of about 7 refers that to 1.6 mV. A 28 um pull-down instead of 32 um takes it to 0.1 mV at tt, 1.2 mV at slow_cold and 0.2 mV at fast_hot in a DC run, but it is not built. Over 20 samples at tt VOUT lies within 1.195 to 1.211 V at 50 mA, while at 0 mA the DC sweep finds states away from regulation (1.123 to 1.237 V), see doc/failures.rst.
+     - Partly met. accuracy prints the signed error at 0 and 50 mA. The divider units are now 8 um by 57 um (half the ratio mismatch of the 4 um units). The 1.61 mV of systematic offset at FB (tt) comes from the output stage: at rest the pull-up and pull-down balance only with DRAIN_REF 11 mV above DRAIN_FB, and the first stage's gain of about 7 refers that to 1.6 mV. A 28 um pull-down instead of 32 um takes it to 0.1 mV at tt, 1.2 mV at slow_cold and 0.2 mV at fast_hot in a DC run, but it is not built. Over 20 samples at tt VOUT lies within 1.195 to 1.211 V at 50 mA and 1.196 to 1.212 V at 0 mA (signoff sim accuracy on commit c29226d), once ngspice's transient operating point was given 60 us; before, the sweep had landed on states from 1.123 to 1.237 V at 0 mA (doc/failures.rst).
    * - R18
      - medium
      - The settling time accepted a waveform that only passes through the band.
@@ -270,7 +270,7 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - A path that senses only the rate does not fire on the falling edge.
      - Mix of rate and level chosen on a transient with both edges.
      - Own behavioural transient, then load_step and load_train.
-     - Partly met. The transistor design keeps a 100 ns coupling with a tenth of the level, and the error amplifier's boost up handles the falling edge (overshoot 111 to 218 mV). load_train (0, 50, 0, 50 mA) was run at the five corners; its worst undershoot is 145 to 291 mV, as in the lone step.
+     - Partly met. The transistor design keeps a 100 ns coupling with a tenth of the level, and the error amplifier's boost up handles the falling edge (overshoot 109 to 217 mV, signoff run on commit a7370ba), in bursts (doc/failures.rst). load_train (0, 50, 0, 50 mA) was run at the five corners; its worst undershoot is 145 to 291 mV, as in the lone step.
    * - R30
      - medium
      - loop_fast took N from a DC sweep.
@@ -281,10 +281,11 @@ stage extracted from its layout and the other cells as schematics, unless the en
 Review runs
 -----------
 
-These runs sit outside CI and come from ``make review`` (``bench/review.sh``) started on commit
-cf30bc3 on 2026-12-24, with the gain stage extracted and the other cells as schematics.
+These runs sit outside CI, with the gain stage extracted and the other cells as schematics.
 
-Load step with 10 mismatch samples:
+Load step with 10 mismatch samples, rerun with ``signoff sim signoff/crossldo.toml load_step
+--corner slow_cold,fast_cold --samples 10`` on commit f817d1e, after the operating point was
+settled (``doc/failures.rst``):
 
 .. list-table::
    :header-rows: 1
@@ -297,23 +298,29 @@ Load step with 10 mismatch samples:
      - Firings back, rising edge
      - Ripple 10 us after the falling edge
    * - slow_cold
-     - 138.8 to 148.3 mV
-     - 98.8 to 126.4 mV
-     - no sample gave a value
-     - 3.0 to 18.9 mV
+     - 142.0 to 150.6 mV
+     - 110.3 to 129.4 mV
+     - 1.71 to 3.43 us, 7 of 10 samples above 3 us
+     - 0.5 to 17.3 mV
      - 1 to 3
-     - 0.05 to 0.93 mV
+     - 0.02 to 0.07 mV
    * - fast_cold
-     - 151.3 to 171.2 mV
-     - 104.3 to 137.6 mV
-     - 2.29 to 3.44 us
-     - 0.8 to 14.8 mV
+     - 157.5 to 177.6 mV
+     - 102.6 to 141.8 mV
+     - 1.16 to 3.27 us, 1 of 10 samples above 3 us
+     - 3.8 to 13.4 mV
      - 0
-     - 0.02 to 0.13 mV
+     - 0.05 to 0.22 mV
 
-At slow_cold the recovery band is taken from the DC sweep, which lands on states away from
-regulation at 0 mA in some samples (``doc/failures.rst``), so no sample printed a recovery time. No
-sample kept a ripple above 1 mV 10 us after an edge, so none shows a limit cycle in the record.
+Every sample now prints a recovery time; in the run on commit cf30bc3 no sample at slow_cold did,
+because the DC sweep that gives the band had landed away from regulation at 0 mA. No sample kept a
+ripple above 1 mV 10 us after an edge, so none shows a limit cycle in the record. The recovery misses
+are those of the pending recovery row. At slow_cold the fast path still fires back after the rising
+edge in every sample.
+
+The runs below sit outside CI and come from ``make review`` (``bench/review.sh``) started on commit
+cf30bc3 on 2026-12-24, with the gain stage extracted and the other cells as schematics; they were
+not rerun after the later changes.
 
 Crossings of the specification's ranges outside the five corners, each block's shortest bench once
 (``bench/crossings.toml``):
