@@ -172,11 +172,11 @@ Area
 The gain stage, the error amplifier and the transconductor are drawn (``doc/layout.rst``). The gain
 stage is 63.0 um by 99.3 um, 6259 um2 with its guard ring, from ``signoff run signoff/gain_stage.toml``
 on commit ff2e9f9. The error amplifier is 162.9 um by 124.4 um, 20,276 um2 with its guard ring, from
-``signoff run signoff/error_amp.toml`` on commit fbfd344, with its capacitors over the device rows.
+``signoff run signoff/error_amp.toml`` on commit a7370ba, with its capacitors over the device rows.
 The transconductor with its coupling is 70.5 um by 136.9 um, 9657 um2 with its guard ring, from
 ``signoff run signoff/transconductor.toml`` on commit 7a42a17. The other cells are not drawn yet. The
 device area, summed from the netlists by ``doc/area.py`` (gate W x L, MIM plate and rhigh body) on
-commit 6c3ba9e, is a lower bound for the drawn area.
+commit b75ae58, is a lower bound for the drawn area.
 
 .. list-table::
    :header-rows: 1
@@ -186,17 +186,17 @@ commit 6c3ba9e, is a lower bound for the drawn area.
      - cap_cmim (um2)
      - rhigh (um2)
    * - error_amp
-     - 1744
-     - 13761
-     - 84
+     - 2197
+     - 14319
+     - 341
    * - gain_stage
      - 407
      - 1331
      - 0
    * - transconductor
-     - 161
-     - 648
-     - 864
+     - 253
+     - 904
+     - 1239
    * - bias
      - 81
      - 3600
@@ -204,7 +204,7 @@ commit 6c3ba9e, is a lower bound for the drawn area.
    * - divider
      - 0
      - 1600
-     - 343
+     - 1373
    * - pass array (16 units)
      - 2304
      - 0

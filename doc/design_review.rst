@@ -198,7 +198,7 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - tt, 20 samples: the untrimmed error was printed as a magnitude; one sample 24.8 mV off.
      - Signed error at 0 and 50 mA; larger divider units; find the systematic offset.
      - accuracy with 20 samples, signed.
-     - Partly met. accuracy prints the signed error at 0 and 50 mA. The divider units are now 8 um by 57 um (half the ratio mismatch of the 4 um units). The 1.61 mV of systematic offset at FB (tt) comes from the output stage: at rest the pull-up and pull-down balance only with DRAIN_REF 11 mV above DRAIN_FB, and the first stage's gain of about 7 refers that to 1.6 mV. A 28 um pull-down instead of 32 um takes it to 0.1 mV at tt, 1.2 mV at slow_cold and 0.2 mV at fast_hot in a DC run, but it is not built. Over 20 samples at tt VOUT lies within 1.195 to 1.211 V at 50 mA and 1.196 to 1.212 V at 0 mA (signoff sim accuracy on commit c29226d), once ngspice's transient operating point was given 60 us; before, the sweep had landed on states from 1.123 to 1.237 V at 0 mA (doc/failures.rst).
+     - Partly met. accuracy prints the signed error at 0 and 50 mA. The divider units are now 8 um by 57 um (half the ratio mismatch of the 4 um units). The 1.61 mV of systematic offset at FB (tt) comes from the output stage: at rest the pull-up and pull-down balance only with DRAIN_REF 11 mV above DRAIN_FB, and the first stage's gain of about 7 refers that to 1.6 mV. A 28 um pull-down instead of 32 um takes it to 0.1 mV at tt, 1.2 mV at slow_cold and 0.2 mV at fast_hot in a DC run, but it is not built. Tried in the load step on commit b75ae58 (the decks of ``signoff sim`` rerun with the width changed in a copy of the netlist): 28 um sets VOUT 1.2 mV high at tt in place of 5.3 mV, but the overshoot at slow_hot reaches 221.8 mV and recovery at fast_hot 4.8 us; 30 um gives 219.1 mV and 5.6 us. The boost-up bursts (doc/failures.rst) move with the output stage's balance, so the offset stays until they are gone. Over 20 samples at tt VOUT lies within 1.195 to 1.211 V at 50 mA and 1.196 to 1.212 V at 0 mA (signoff sim accuracy on commit c29226d), once ngspice's transient operating point was given 60 us; before, the sweep had landed on states from 1.123 to 1.237 V at 0 mA (doc/failures.rst).
    * - R18
      - medium
      - The settling time accepted a waveform that only passes through the band.

@@ -154,7 +154,7 @@ own above the rows took 40,196 um2.
 .. figure:: layout_error_amp.png
    :width: 80%
 
-   error_amp as built from ``layout/error_amp.tcl`` of commit fbfd344, drawn by ``make picture``
+   error_amp as built from ``layout/error_amp.tcl`` of commit a7370ba, drawn by ``make picture``
    (``doc/layout_picture.py``) from ``build/gds/error_amp.gds``. The PNG carries the same note.
 
 From the bottom, the four rhigh resistors lie as six horizontal lines, with RHOLDDOWN and RHOLDUP
@@ -252,15 +252,16 @@ from 70.0 to 75.8 fF and VSTOP from 64.5 to 66.3 fF, and shortened the hold, cla
    * - DRC, the kit's KLayout deck
      - no violation (antennas and density not run)
    * - LVS, Magic and netgen
-     - 77 devices and 30 nets match
+     - 69 devices and 10 ports match
    * - Wiring capacitance (Magic, capacitance only)
-     - 1604 fF in all, 130.9 fF on PG and 295.7 fF on VOUT
+     - 1617 fF in all, 136.4 fF on PG and 289.7 fF on VOUT
    * - LU.b and wide-metal spacing, ``layout/rules.py``
      - no violation
    * - pg_low on the extracted error amplifier, PG loaded by the pass array's gate capacitance
      - 0.2 nV (slow_cold) to 0.44 mV (fast_hot), limit 0.15 V, no mismatch samples
 
-The checks come from ``signoff run signoff/error_amp.toml`` on commit fbfd344 (13 s of wall time on
+The checks come from ``signoff run signoff/error_amp.toml`` on commit a7370ba, with the Miller
+capacitors at 66.5 by 70 um and MSTOPFAST beside MREMUPDIODE (14 s of wall time on
 the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps 100
 mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
 (``bench/error_amp_step.sp``) loads PG with 11 pF, the pass array's gate capacitance (bench
