@@ -123,7 +123,10 @@ sheet. Their sizes were chosen on load-step transients at the five corners.
   MSTOPREF compare PG with VSTOP on a tail of four sink-diode units (MSTOPTAIL, 1 uA). MSTOPOFFSET
   feeds 0.5 uA into STOP_DIODE, so nothing passes into MSTOPDIODE until MSTOPPG takes more than
   that, and the stop is silent at rest. Above the stop, MSTOPGATE and MSTOPBOOST mirror MSTOPDIODE
-  and pull PULLUP_GATE and BOOST_UP_BIAS to VIN.
+  and pull PULLUP_GATE and BOOST_UP_BIAS to VIN. MSTOPFAST (1u/2u, gate REM_UP) adds half the
+  boost-up remainder's current to the tail while the boost is on, so the stop swings within tens of
+  ns instead of about 100 ns; at rest REM_UP is off and MSTOPFAST carries nothing. Without it PG ran
+  100 to 300 mV past VSTOP and the regulator could cycle at 0 mA (``doc/failures.rst``).
 * PG clamp: MCLAMPMIRROR copies twice the MSTOPDIODE current into MCLAMPDIODE, and MCLAMPSINK, 60
   times that diode, pulls PG back down once it is above the stop.
 * Bleed: MBLEEDSOURCE takes 2 uA from the IB reference into MBLEEDDIODE, and MBLEED, twenty diode
