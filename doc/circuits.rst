@@ -125,7 +125,8 @@ sheet. Their sizes were chosen on load-step transients at the five corners.
   that, and the stop is silent at rest. Above the stop, MSTOPGATE and MSTOPBOOST mirror MSTOPDIODE
   and pull PULLUP_GATE and BOOST_UP_BIAS to VIN. MSTOPFAST (1u/2u, gate REM_UP) adds half the
   boost-up remainder's current to the tail while the boost is on, so the stop swings within tens of
-  ns instead of about 100 ns; at rest REM_UP is off and MSTOPFAST carries nothing. Without it PG ran
+  ns instead of about 100 ns (its output falls 0.3 V 26 ns after PG crosses VSTOP at fast_hot, and PG
+  peaks 57 mV past VSTOP, in the load step on commit a7370ba); at rest REM_UP is off and MSTOPFAST carries nothing. Without it PG ran
   100 to 300 mV past VSTOP and the regulator could cycle at 0 mA (``doc/failures.rst``).
 * PG clamp: MCLAMPMIRROR copies twice the MSTOPDIODE current into MCLAMPDIODE, and MCLAMPSINK, 60
   times that diode, pulls PG back down once it is above the stop.
