@@ -323,7 +323,8 @@ cf30bc3 on 2026-12-24, with the gain stage extracted and the other cells as sche
 not rerun after the later changes.
 
 Crossings of the specification's ranges outside the five corners, each block's shortest bench once
-(``bench/crossings.toml``):
+(``bench/crossings.toml``, ``make crossings`` on commit 1a47349, whose circuits are those of
+a7370ba):
 
 .. list-table::
    :header-rows: 1
@@ -337,9 +338,9 @@ Crossings of the specification's ranges outside the five corners, each block's s
      - 22.9, 32.5, 10.1 uA
      - 23.2, 33.1, 10.6 uA
    * - error_amp_step, PG slew up
-     - 3.78 V/us
-     - 4.43 V/us
-     - 6.22 V/us
+     - 3.86 V/us
+     - 4.56 V/us
+     - 6.35 V/us
    * - gain_stage_ac
      - 5.96 at 17.0 MHz
      - 4.34 at 17.4 MHz
@@ -353,14 +354,15 @@ Crossings of the specification's ranges outside the five corners, each block's s
      - 71.7 mA, 11.0 pF
      - 154.8 mA, 11.5 pF
    * - loop at 0 mA, margin and gain
-     - 64.8 deg, 97.0 dB
-     - 67.2 deg, 74.1 dB
-     - 70.9 deg, 96.9 dB
+     - 64.1 deg, 97.0 dB
+     - 66.4 deg, 74.1 dB
+     - 70.4 deg, 96.9 dB
    * - load_step, undershoot, overshoot and recovery
-     - 151.6 mV, 115.4 mV, 5.35 us
-     - 285.5 mV, 209.2 mV, 3.13 us
-     - 151.7 mV, 146.1 mV, 3.02 us
+     - 152.7 mV, 111.0 mV, 2.36 us
+     - 287.9 mV, 208.9 mV, 2.50 us
+     - 152.6 mV, 141.7 mV, 2.99 us
 
-Every block works at the three crossings. The load step misses the recovery limit at all three and
-the undershoot limit at ff, 1.5 V, 125 C; these cases stand in ``signoff/pending``.
-
+Every block works at the three crossings. The load step misses the undershoot limit at ff, 1.5 V,
+125 C, as at fast_hot; that case stands in ``signoff/pending``. In the run on commit cf30bc3, before
+the operating point was settled and before the Miller capacitors and MSTOPFAST changed, recovery took
+5.35, 3.13 and 3.02 us at the three crossings.

@@ -261,6 +261,19 @@ A lower idle tail cost undershoot (open)
    (1.36 uA) cost 6 mV of undershoot at tt, and a larger bootstrap capacitor (0.5 pF) did not win it
    back. The first sizes are kept.
 
+A narrower dead band cost loop gain (open)
+   At the hot corners the fast path hardly fires: at fast_hot the gain stage gives about 4 times the
+   FB error (0.15 to 0.2 V between its outputs for 40 to 60 mV at FB), the coupling passes part of
+   it, and the transconductor's dead band, a current ratio of 3 in weak inversion, is about 49 mV at
+   its gates at 125 C against 37 mV at 27 C. A ratio of 2 (subtract devices of 16 um in place of
+   24 um) gave 179.8 mV of undershoot at tt, 247.7 at slow_hot and 251.0 at fast_hot, but the
+   remainders' idle conductance at PG took the loop gain at slow_hot and 50 mA to 48.4 dB, below
+   its 50 dB limit, and recovery at slow_cold to 3.25 us (``signoff run`` in a separate worktree,
+   2026-12-24, schematic transconductor). A ratio of 2.5 (20 um) gave 193.4, 262.3 and 272.2 mV and
+   50.02 dB; 22 um gave 50.52 dB. The hot corners stay far from 200 mV with any of them, so the
+   24 um devices are kept. A dead band set by a voltage rather than a current ratio, or a gain stage
+   whose gain rises with temperature, would be needed.
+
 The drawn error amplifier and transconductor slowed both edges
    With all three drawn cells extracted into the load step, the undershoot at tt rose from 204.8 mV
    (gain stage drawn, the other two schematic) to 253.9 mV and the overshoot from 168.5 to 253.7 mV,
