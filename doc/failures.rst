@@ -274,6 +274,16 @@ A narrower dead band cost loop gain (open)
    24 um devices are kept. A dead band set by a voltage rather than a current ratio, or a gain stage
    whose gain rises with temperature, would be needed.
 
+More level in the transconductor's coupling moved recovery to slow_cold (open)
+   The coupling passes a tenth of the gain stage's level (RLEVEL 735 um against RG 82 um), so on a
+   1 us ramp the fast path sees little. With RLEVEL at 500, 300 and 200 um (about 13, 20 and 27% of
+   the level) the undershoot fell by 2 to 9 mV (201.9 mV at tt, 271.2 at slow_hot and 286.8 at
+   fast_hot for 300 um) and the overshoot at slow_hot to 215.5, 212.5 and 208.0 mV, with the loop
+   gain at slow_hot and 50 mA unchanged at 50.9 dB. Recovery at fast_hot fell to 3.04, 2.81 and
+   2.26 us, but at slow_cold it rose to 3.12, 3.23 and 3.30 us, and at tt 200 um gave 3.23 us (load
+   steps on commit eba4c24 with the change in a copy of the netlist). The recovery row stays missed
+   at one corner or another, so RLEVEL stays 735 um.
+
 The drawn error amplifier and transconductor slowed both edges
    With all three drawn cells extracted into the load step, the undershoot at tt rose from 204.8 mV
    (gain stage drawn, the other two schematic) to 253.9 mV and the overshoot from 168.5 to 253.7 mV,
