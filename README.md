@@ -48,8 +48,8 @@ The verdict is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with it
 | stretch: PSRR at 100 kHz | at least 25 dB | 9.8 dB | slow_hot | gain stage extracted | unmet (13.0 to 20.0 dB elsewhere) |
 | stretch: untrimmed output error, 20 samples | reported | -7.0 to 17.2 mV (3 sigma about the mean) | tt | gain stage extracted | reported |
 
-The run took 6 min 42 s of wall time on 8 cores. The load step at tt took 27 and 42 s in one ngspice
-thread in two runs of `make bench-time` on commit 5b1fdc9 (budget 1 minute).
+The run took 6 min 42 s of wall time on 8 cores. The load step at tt took 39 and 46 s in one ngspice
+thread in two runs of `make bench-time` on commit 5bdae8e (budget 1 minute).
 
 Drawn cells, each from its own configuration (`doc/layout.rst`):
 
