@@ -140,7 +140,7 @@ with estimated wire loads.
      - reported
      -
 
-Quiescent current by block at tt, from bench quiescent_blocks (``make review`` on commit cf30bc3):
+Quiescent current by block at tt, from bench quiescent_blocks (``make review`` on commit a8f7dc2):
 error amplifier 22.8 uA, gain stage 32.6 uA, transconductor 10.1 uA, bias below 1 nA from VIN, pass
 device and divider 81.4 uA (the divider's 40 uA and the pass device's idle current, which the error
 amplifier's 40 uA bleed at VOUT raises), and 2 uA through IBIAS.
@@ -149,7 +149,7 @@ Known limitations, from the same runs:
 
 * Undershoot is above the 200 mV limit at tt and at the hot corners. The transconductor's dead band
   widens with temperature, and its drive for a 50 mV step at FB falls from 491 uA at slow_cold to
-  5 uA at fast_hot.
+  2.5 uA at fast_hot (fast_path, ``make review`` on commit a8f7dc2).
 * Recovery takes 3.16 us at fast_hot and 3.01 us at slow_cold. During the 1 us fall the error
   amplifier's boost up works in bursts, so the figure moves by tenths of a microsecond with small
   changes (``doc/failures.rst``).

@@ -168,19 +168,19 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - tt, 0 to 50 mA: the transconductor's remainder climbs on a 2 to 4 uA tail, 1.2 mA of pass current at 36 ns, 281 mV.
      - Tail grows from the signal, remainder nodes sized for speed.
      - load_step pass_1m2_ns at every corner; fast_path drive against FB error.
-     - Open. pass_1m2_ns 30.2 to 37.3 ns over the corners; undershoot 206.4 mV at tt, 144.6 and 161.7 mV cold, 276.0 and 293.8 mV hot (signoff run on commit a7370ba). fast_path prints the drive into PG against the FB error beside the study's curve: for a 50 mV step 110 uA at tt, 491 uA at slow_cold, 67 uA at slow_hot, 219 uA at fast_cold and 5 uA at fast_hot, against 488 uA in the study. The dead band is a current ratio in weak inversion, so it widens with temperature.
+     - Open. Figures from ``make review`` on commit a8f7dc2 unless marked. pass_1m2_ns 30.2 to 37.4 ns over the corners; undershoot 206.4 mV at tt, 144.6 and 161.7 mV cold, 276.0 and 293.8 mV hot (signoff run on commit a7370ba). fast_path prints the drive into PG against the FB error beside the study's curve: for a 50 mV step 110 uA at tt, 491 uA at slow_cold, 67 uA at slow_hot, 219 uA at fast_cold and 2.5 uA at fast_hot, against 488 uA in the study. The dead band is a current ratio in weak inversion, so it widens with temperature.
    * - R13
      - high
      - tt and slow_hot, 50 to 0 mA: pull-down and pull-up fire in turn for 3 to 9 us.
      - Fire only in the direction of the error; PG top held where the pass device still conducts.
      - load_step and load_train firing counts each way, PG top, ripple 10 us after each edge.
-     - Partly met. After the 50 to 0 mA edge the fast path fires only toward the error at every corner (load_step and load_train, 0 to 3 firings toward, none back). After the 0 to 50 mA edge it fires back once at slow_cold (107 uA peak in load_step, 1 and 2 times in load_train). PG tops 0.25 to 0.38 V above its rest level after the falling edge (1.67 V against 1.29 V at tt). The ripple 10 us after each edge is 0.22 mV or less in load_step and load_train at every corner.
+     - Partly met (``make review`` on commit a8f7dc2). After the 50 to 0 mA edge the fast path fires only toward the error at every corner (load_step and load_train, 0 to 3 firings toward, none back). After the 0 to 50 mA edge it fires back once at slow_cold in load_step (108 uA peak) and twice on each rising edge of load_train. PG tops 0.17 to 0.25 V above its 0 mA level after the falling edge (1.49 V against 1.29 V at tt), where it was 0.25 to 0.38 V before MSTOPFAST. The ripple 10 us after each edge is 0.22 mV or less in load_step and load_train at every corner.
    * - R14
      - high
      - The loop bench shows only the main path; the fast path's stability is never shown.
      - Judged on transients; G and N printed as a diagnostic.
      - load_step and load_train firing counts; loop_fast.
-     - Partly met. The transients settle at every corner with the nominal devices (ripple above). loop_fast (G with the loop broken at the transconductor's inputs, N from a growing sine at G's -180 deg frequency) gives a peak N G of 0.167 at slow_cold and 0 mA and 0.035 or less elsewhere; unity is not reached at any corner or load. The break is at the cell's input ports, so the coupling network is in N.
+     - Partly met. The transients settle at every corner with the nominal devices (ripple above). loop_fast (G with the loop broken at the transconductor's inputs, N from a growing sine at G's -180 deg frequency) gives a peak N G of 0.237 at slow_cold and 0 mA and 0.051 or less elsewhere (``make review`` on commit a8f7dc2; 0.167 and 0.035 on commit cf30bc3); unity is not reached at any corner or load. The break is at the cell's input ports, so the coupling network is in N.
    * - R15
      - high
      - slow_cold 1.5 V: the gain stage's swing-clamp bias collapses to VIN.
@@ -234,19 +234,19 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - slow_cold mismatch: a transconductor offset outside the dead band holds its tail on.
      - Offset below 6 mV at 3 sigma at its gates; tail checked on every sample.
      - quiescent with 10 samples at slow_cold and fast_cold printing the tail current.
-     - Open. The offset at the transconductor's gates is 4.4 mV sigma from the kit's matching data (13 mV at 3 sigma), written beside the devices; a DC run over 20 samples gave 3.4 mV sigma. Four larger sizings reached 1.6 to 2.4 mV sigma but cost undershoot, overshoot or recovery (doc/failures.rst). The tail at rest over 10 samples: 1.83 to 2.32 uA at slow_cold, 2.13 to 2.66 uA at fast_cold, against 2 uA or less.
+     - Open. The offset at the transconductor's gates is 4.4 mV sigma from the kit's matching data (13 mV at 3 sigma), written beside the devices; a DC run over 20 samples gave 3.4 mV sigma. Four larger sizings reached 1.6 to 2.4 mV sigma but cost undershoot, overshoot or recovery (doc/failures.rst). The tail at rest over 10 samples: 1.77 to 2.35 uA at slow_cold, 2.00 to 2.68 uA at fast_cold, against 2 uA or less (``make review`` on commit a8f7dc2).
    * - R24
      - medium
      - Three ceilings for the fast path's current.
      - One figure: 300 uA or more into PG.
      - fast_path.
-     - Partly met. In the load step the pull-down reaches 287 to 344 uA at tt, slow_hot and fast_cold, 621 uA at slow_cold and 148 uA at fast_hot.
+     - Partly met. In the load step the pull-down reaches 286 to 345 uA at tt, slow_hot and fast_cold, 619 uA at slow_cold and 150 uA at fast_hot (``make review`` on commit a8f7dc2).
    * - R25
      - high
      - slow_cold, 50 to 0 mA: with PG at VIN the pass device must travel 0.38 V before it conducts.
      - Pull-up stops where the pass device still carries part of the divider current.
      - load_step at slow_cold and fast_hot printing PG top and the dip.
-     - Open. The stop and clamp keep the pass device conducting, but PG tops 0.25 to 0.38 V above rest after the falling edge, and VOUT dips 40 to 100 mV after its peak (dip_after_overshoot).
+     - Open. The stop and clamp keep the pass device conducting, but PG tops 0.17 to 0.25 V above its 0 mA level after the falling edge, and VOUT dips 7 to 107 mV after its peak (dip_after_overshoot, the most at fast_hot; ``make review`` on commit a8f7dc2).
    * - R26
      - high
      - 0 and 1 mA: the fast path's own loop reaches -180 deg at a few MHz.
@@ -270,7 +270,7 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - A path that senses only the rate does not fire on the falling edge.
      - Mix of rate and level chosen on a transient with both edges.
      - Own behavioural transient, then load_step and load_train.
-     - Partly met. The transistor design keeps a 100 ns coupling with a tenth of the level, and the error amplifier's boost up handles the falling edge (overshoot 109 to 217 mV, signoff run on commit a7370ba), in bursts (doc/failures.rst). load_train (0, 50, 0, 50 mA) was run at the five corners; its worst undershoot is 145 to 291 mV, as in the lone step.
+     - Partly met. The transistor design keeps a 100 ns coupling with a tenth of the level, and the error amplifier's boost up handles the falling edge (overshoot 109 to 217 mV, signoff run on commit a7370ba), in bursts (doc/failures.rst). load_train (0, 50, 0, 50 mA) was run at the five corners; its worst undershoot is 145 to 296 mV, as in the lone step (``make review`` on commit a8f7dc2).
    * - R30
      - medium
      - loop_fast took N from a DC sweep.
