@@ -7,6 +7,7 @@
 .option method=gear reltol=1e-4
 
 .include bench/sources.inc
+.include bench/operating_point.inc
 venable enable 0 {vdd}
 renable enable en 10k
 
@@ -18,10 +19,6 @@ iload vout 0 0
 
 .control
 set num_threads=1
-* When Newton fails, ngspice takes the operating point from a transient of 10 us by default, less
-* than the regulator needs to settle from its initial guess (at slow_cold a transient from zero
-* reaches regulation by 20 us); 60 us lands on regulation
-optran 1 1 1 100n 60u 0
 dc iload 0 50m 1m
 meas dc vout_0 find v(vout) at=0
 meas dc vout_50 find v(vout) at=50m

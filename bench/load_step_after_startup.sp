@@ -7,6 +7,7 @@
 .option method=gear reltol=1e-4
 
 .include bench/sources.inc
+.include bench/operating_point.inc
 * EN rises at 1 us; the load rises at 16 us, 2 us after the slowest start-up from EN
 * of the schematic (13.1 us after EN, slow_cold)
 venable enable 0 pwl(0 {enable_from*vdd} 1u {enable_from*vdd} 1.1u {vdd})
@@ -22,10 +23,6 @@ iload_dc vout 0 0
 
 .control
 set num_threads=1
-* When Newton fails, ngspice takes the operating point from a transient of 10 us by default, less
-* than the regulator needs to settle from its initial guess (at slow_cold a transient from zero
-* reaches regulation by 20 us); 60 us lands on regulation
-optran 1 1 1 100n 60u 0
 set wr_singlescale
 set wr_vecnames
 * DC values with EN high, then the transient from EN low

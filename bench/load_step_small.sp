@@ -7,6 +7,7 @@
 .option method=gear reltol=1e-4
 
 .include bench/sources.inc
+.include bench/operating_point.inc
 venable enable 0 {vdd}
 renable enable en 10k
 
@@ -21,10 +22,6 @@ iload_dc vout 0 0
 
 .control
 set num_threads=1
-* When Newton fails, ngspice takes the operating point from a transient of 10 us by default, less
-* than the regulator needs to settle from its initial guess (at slow_cold a transient from zero
-* reaches regulation by 20 us); 60 us lands on regulation
-optran 1 1 1 100n 60u 0
 set wr_singlescale
 set wr_vecnames
 dc iload_dc 0 5m 5m

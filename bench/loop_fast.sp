@@ -51,6 +51,7 @@ xw_pass VIN VSS PG VOUT FB_DIV wires_power
 .ends crossldo_core_split
 
 .include bench/sources.inc
+.include bench/operating_point.inc
 venable enable 0 {vdd}
 renable enable en 10k
 
@@ -82,10 +83,6 @@ iinject 0 pg dc 0 ac 1
 
 .control
 set num_threads=1
-* When Newton fails, ngspice takes the operating point from a transient of 10 us by default, less
-* than the regulator needs to settle from its initial guess (at slow_cold a transient from zero
-* reaches regulation by 20 us); 60 us lands on regulation
-optran 1 1 1 100n 60u 0
 set wr_singlescale
 set wr_vecnames
 

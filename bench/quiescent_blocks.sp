@@ -5,6 +5,7 @@
 .option method=gear reltol=1e-4
 
 .include bench/sources.inc
+.include bench/operating_point.inc
 venable enable 0 {vdd}
 renable enable en 10k
 
@@ -30,10 +31,6 @@ cload vout 0 100p
 
 .control
 set num_threads=1
-* When Newton fails, ngspice takes the operating point from a transient of 10 us by default, less
-* than the regulator needs to settle from its initial guess (at slow_cold a transient from zero
-* reaches regulation by 20 us); 60 us lands on regulation
-optran 1 1 1 100n 60u 0
 tran 10n 20u
 meas tran bias_ua avg i(vmeter_bias) from=18u to=20u
 meas tran error_amp_ua avg i(vmeter_ea) from=18u to=20u

@@ -3,6 +3,7 @@
 .include netlist/pass_array.spice
 .include netlist/crossldo_core.spice
 .include netlist/crossldo.spice
+.include bench/operating_point.inc
 .param vdd=1.8
 .param supply_from=1 enable_from=0 enable_ramp=100n
 .option method=gear reltol=1e-4
@@ -26,10 +27,6 @@ iload vout 0 0
 
 .control
 set num_threads=1
-* When Newton fails, ngspice takes the operating point from a transient of 10 us by default, less
-* than the regulator needs to settle from its initial guess (at slow_cold a transient from zero
-* reaches regulation by 20 us); 60 us lands on regulation
-optran 1 1 1 100n 60u 0
 set wr_singlescale
 set wr_vecnames
 
