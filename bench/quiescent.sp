@@ -8,6 +8,7 @@
 
 .include bench/sources.inc
 .include bench/operating_point.inc
+.include bench/bias_pin.inc
 venable enable 0 {vdd}
 renable enable en 10k
 
@@ -20,10 +21,13 @@ cload vout 0 100p
 set num_threads=1
 save all @n.xdut.xcore.xtc.xmtail.nsg13_hv_pmos[ids]
 tran 10n 20u
-* VIN current plus the 2 uA drawn through the bias pin
+
+* VIN current plus the current into the bias pin
 meas tran isupply avg i(vsupply) from=18u to=20u
 meas tran vbias_pin avg v(ibias) from=18u to=20u
-let iq_ua = (-isupply + 2e-6 - vbias_pin/20e6)*1e6
+let ibias_pin_ua = ($inorton - vbias_pin/20e6)*1e6
+let iq_ua = -isupply*1e6 + ibias_pin_ua
+echo "ibias_pin_ua = $&ibias_pin_ua"
 echo "iq_ua = $&iq_ua"
 
 * the fast path's tail at rest, which a held remainder would raise

@@ -6,6 +6,7 @@
 
 .include bench/sources.inc
 .include bench/operating_point.inc
+.include bench/bias_pin.inc
 venable enable 0 {vdd}
 renable enable en 10k
 
@@ -37,15 +38,18 @@ meas tran error_amp_ua avg i(vmeter_ea) from=18u to=20u
 meas tran gain_stage_ua avg i(vmeter_gs) from=18u to=20u
 meas tran transconductor_ua avg i(vmeter_tc) from=18u to=20u
 meas tran pass_and_divider_ua avg i(vmeter_pass) from=18u to=20u
+meas tran vbias_pin avg v(ibias) from=18u to=20u
 let iq_bias_ua = bias_ua*1e6
 let iq_error_amp_ua = error_amp_ua*1e6
 let iq_gain_stage_ua = gain_stage_ua*1e6
 let iq_transconductor_ua = transconductor_ua*1e6
 let iq_pass_divider_ua = pass_and_divider_ua*1e6
+let ibias_pin_ua = ($inorton - vbias_pin/20e6)*1e6
 echo "iq_bias_ua = $&iq_bias_ua"
 echo "iq_error_amp_ua = $&iq_error_amp_ua"
 echo "iq_gain_stage_ua = $&iq_gain_stage_ua"
 echo "iq_transconductor_ua = $&iq_transconductor_ua"
 echo "iq_pass_divider_ua = $&iq_pass_divider_ua"
+echo "ibias_pin_ua = $&ibias_pin_ua"
 .endc
 .end
