@@ -9,7 +9,7 @@ vout vout 0 1.2
 venable ena 0 {vdd}
 
 * bias current, Norton source
-ibias ib 0 2u
+ibias ib 0 1.03u
 rbias ib 0 20meg
 cbias ib 0 0.5p
 

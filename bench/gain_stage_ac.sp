@@ -6,7 +6,7 @@ Vin vin_src 0 {vdd}
 Rin vin_src vin 0.1
 Iib_gs ib_gs 0 2u
 Rib_gs ib_gs 0 20Meg
-Iib_tc ib_tc 0 2u
+Iib_tc ib_tc 0 1.07u
 Rib_tc ib_tc 0 20Meg
 Vena ena 0 {vdd}
 Vrestore restore 0 0

@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 rsupply supply vin 0.1
 ibias_gs ib_gs 0 2u
 rbias_gs ib_gs 0 20meg
-ibias_tc ib_tc 0 2u
+ibias_tc ib_tc 0 1.07u
 rbias_tc ib_tc 0 20meg
 venable ena 0 {vdd}
 vrestore restore 0 0

@@ -20,8 +20,9 @@ rbias ibias 0 20meg
 cbias ibias 0 0.5p
 
 xdut vin 0 vout vref ibias en crossldo
-* the operating point needs a start near regulation to converge
-.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0
+* the operating point needs a start near regulation to converge; without VIN in it, the DC
+* sweep at tt failed every Newton, gmin and source step and its transient fallback
+.nodeset v(vin)={vdd} v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0
 cload vout 0 100p
 iload vout 0 0
 

@@ -3,7 +3,7 @@ transconductor alone at rest: tail headroom and supply current
 
 Vin vin 0 {vdd}
 Vmeter vin vin_tc 0
-Iib ib 0 2u
+Iib ib 0 1.07u
 Rib ib 0 20Meg
 Vena ena_src 0 {vdd}
 Rena ena_src ena 10k

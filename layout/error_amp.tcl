@@ -168,7 +168,8 @@ proc climb {x from channel net} {
     rect m3 [expr {$x - $half}] [expr {$from - 0.15}] [expr {$x + $half}] $y
 }
 
-# source and drain nets by stripe; a net written ^NET climbs to the gate channel instead
+# source and drain nets by stripe; a net written ^NET climbs to the gate channel instead,
+# and a stripe written - only joins two fingers in series
 proc sd {name nets} {
     global device
     set d $device($name)
@@ -180,7 +181,7 @@ proc sd {name nets} {
         set x [stripe_x $name $k]
         if {[string index $net 0] eq "^"} {
             climb $x [dict get $d middle] "[dict get $d row].gate" [string range $net 1 end]
-        } else {
+        } elseif {$net ne "-"} {
             drop $x [dict get $d middle] "[dict get $d row].sd" $net
         }
         incr k
@@ -501,7 +502,7 @@ set x [tap n $x TAIL]
 set pair_right $x
 set x [tap n [expr {$x + 3.0}] VIN]
 set vin_left [expr {$x - 0.98}]
-set x [mos ibmirror pmos 8 2 8 $x]
+set x [mos ibmirror pmos 8 2 9 $x]
 set x [mos ibmirror2 pmos 8 2 4 $x]
 set x [tap n $x VIN]
 set x [mos sinkreference pmos 2 4 1 $x]
@@ -619,10 +620,10 @@ gates pulldown PULLDOWN_GATE
 # MINREF (A) and MINFB (B) as ABBA in pairs of fingers, dummies shorted to TAIL
 paired pair TAIL {{DRAIN_REF VREF} {DRAIN_FB FB} {DRAIN_FB FB} {DRAIN_REF VREF}}
 
-# MBIAS, four fingers of MTAIL and MINJECTRETURN, then the fifth finger of MTAIL and
-# MBLEEDSOURCE
-sd ibmirror {IB IB VIN TAIL VIN TAIL VIN PULLUP_BIAS PULLUP_BIAS}
-gates ibmirror {IB IB IB IB IB IB IB PULLUP_BIAS}
+# MBIAS and MBIASTOP in series, four fingers of MTAIL and MINJECTRETURN, then the fifth
+# finger of MTAIL and MBLEEDSOURCE
+sd ibmirror {IB IB - VIN TAIL VIN TAIL VIN PULLUP_BIAS PULLUP_BIAS}
+gates ibmirror {IB IB IB IB IB IB IB IB PULLUP_BIAS}
 sd ibmirror2 {TAIL TAIL VIN BLEED_BIAS BLEED_BIAS}
 gates ibmirror2 {TAIL IB IB BLEED_BIAS}
 sd sinkreference {SINK_BIAS VIN}

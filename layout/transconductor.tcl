@@ -498,7 +498,7 @@ channel E.sd {VIN {IB TAIL_BIAS PG} {SINK PULLUP_BIAS} KEEP_BIAS CS VCM CSR ENA_
 row E
 set well_left [expr {$centre - 20.0}]
 set x [tap n $well_left VIN]
-set x [mos bias pmos 4 0.5 1 $x]
+set x [mos bias pmos 2 0.5 1 $x]
 set x [mos sinksource pmos 2 0.5 1 $x]
 set x [mos keepbias pmos 0.5 2 1 $x]
 set x [mos taildiode pmos 4 0.5 1 $x]

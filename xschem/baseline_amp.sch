@@ -26,16 +26,23 @@ N -120 -200 -80 -200 {lab=IB}
 N -80 -200 200 -200 {lab=IB}
 N 200 -200 500 -200 {lab=IB}
 N 500 -200 780 -200 {lab=IB}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -280 0 0 {name=MBIAS w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2 uA reference diode,
-one unit} -60 -245 0 0 0.2 0.2 {}
-N -80 -400 -80 -320 {lab=VIN}
-N -80 -320 -80 -310 {lab=VIN}
-N -80 -280 -70 -280 {lab=VIN}
-N -70 -320 -70 -280 {lab=VIN}
-N -80 -320 -70 -320 {lab=VIN}
-N -120 -280 -120 -200 {lab=IB}
-N -80 -250 -80 -200 {lab=IB}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -330 0 0 {name=MBIASTOP w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -250 0 0 {name=MBIAS w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reference diode, two units
+in series, as in error_amp} -40 -300 0 0 0.2 0.2 {}
+N -80 -400 -80 -370 {lab=VIN}
+N -80 -370 -80 -360 {lab=VIN}
+N -80 -330 -70 -330 {lab=VIN}
+N -70 -370 -70 -330 {lab=VIN}
+N -80 -370 -70 -370 {lab=VIN}
+N -80 -300 -80 -280 {lab=BIAS_MID}
+C {devices/lab_wire.sym} -80 -290 0 1 {name=l4 sig_type=std_logic lab=BIAS_MID}
+N -80 -250 -60 -250 {lab=VIN}
+N -60 -370 -60 -250 {lab=VIN}
+N -70 -370 -60 -370 {lab=VIN}
+N -120 -330 -120 -250 {lab=IB}
+N -120 -250 -120 -200 {lab=IB}
+N -80 -220 -80 -200 {lab=IB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -280 0 0 {name=MTAIL w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {4 units, 8 uA} 260 -240 0 0 0.2 0.2 {}
 N 240 -400 240 -320 {lab=VIN}

@@ -153,8 +153,9 @@ N 270 180 280 180 {lab=VSS}
 N -20 210 580 210 {lab=IBIAS}
 N 580 210 880 210 {lab=IBIAS}
 N 880 210 1180 210 {lab=IBIAS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 140 0 0 {name=MOUTEA w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1:1} 640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 140 0 0 {name=MOUTEA w=2.06u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.03 uA, the stacked
+diode of error_amp} 640 180 0 0 0.2 0.2 {}
 N 580 140 580 210 {lab=IBIAS}
 N 620 110 620 0 {lab=IB_EA}
 N 620 0 1560 0 {lab=IB_EA}
@@ -173,8 +174,9 @@ N 920 180 920 260 {lab=VSS}
 N 920 140 930 140 {lab=VSS}
 N 930 140 930 180 {lab=VSS}
 N 920 180 930 180 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 140 0 0 {name=MOUTTC w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1:1} 1240 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 140 0 0 {name=MOUTTC w=2.14u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.07 uA, the 2 um
+diode of transconductor} 1240 180 0 0 0.2 0.2 {}
 N 1180 140 1180 210 {lab=IBIAS}
 N 1220 110 1220 80 {lab=IB_TC}
 N 1220 80 1560 80 {lab=IB_TC}

@@ -92,15 +92,24 @@ N 0 -1300 160 -1300 {lab=IB}
 N 160 -1300 200 -1300 {lab=IB}
 N 200 -1300 910 -1300 {lab=IB}
 N 910 -1300 1510 -1300 {lab=IB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 -1420 0 0 {name=MBIAS w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2 uA reference diode} 220 -1380 0 0 0.2 0.2 {}
-N 200 -1500 200 -1460 {lab=VIN}
-N 200 -1460 200 -1450 {lab=VIN}
-N 200 -1420 210 -1420 {lab=VIN}
-N 210 -1460 210 -1420 {lab=VIN}
-N 200 -1460 210 -1460 {lab=VIN}
-N 160 -1420 160 -1300 {lab=IB}
-N 200 -1390 200 -1300 {lab=IB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -1450 0 0 {name=MBIASTOP w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -1360 0 0 {name=MBIAS w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reference diode, two units in series:
+at 1.03 uA it sets the gate of a unit
+at 2 uA, for half the current} 240 -1430 0 0 0.2 0.2 {}
+N 200 -1500 200 -1490 {lab=VIN}
+N 200 -1490 200 -1480 {lab=VIN}
+N 200 -1450 210 -1450 {lab=VIN}
+N 210 -1490 210 -1450 {lab=VIN}
+N 200 -1490 210 -1490 {lab=VIN}
+N 200 -1420 200 -1390 {lab=BIAS_MID}
+C {devices/lab_wire.sym} 200 -1405 0 1 {name=l41 sig_type=std_logic lab=BIAS_MID}
+N 200 -1360 220 -1360 {lab=VIN}
+N 220 -1490 220 -1360 {lab=VIN}
+N 210 -1490 220 -1490 {lab=VIN}
+N 160 -1450 160 -1360 {lab=IB}
+N 160 -1360 160 -1300 {lab=IB}
+N 200 -1330 200 -1300 {lab=IB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 930 -1420 0 0 {name=MTAIL w=40u l=2u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {10 uA, wide to keep
 0.25 V of headroom

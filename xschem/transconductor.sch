@@ -47,8 +47,9 @@ N -2760 200 -2720 200 {lab=ENA}
 N -2680 -970 -2680 170 {lab=ENA_N}
 N -2680 -400 -2620 -400 {lab=ENA_N}
 C {devices/lab_pin.sym} -2620 -400 0 1 {name=l1 sig_type=std_logic lab=ENA_N}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -1000 0 0 {name=MBIAS w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2 uA reference diode} -2370 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -1000 0 0 {name=MBIAS w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1.07 uA reference diode,
+1:1 with MSINKSOURCE} -2370 -920 0 0 0.2 0.2 {}
 N -2380 -1100 -2380 -1040 {lab=VIN}
 N -2380 -1040 -2380 -1030 {lab=VIN}
 N -2380 -1000 -2370 -1000 {lab=VIN}
