@@ -18,9 +18,15 @@ its notes, and is not described here.
 Bias
 ----
 
-IBIAS flows into MREFERENCE, a 4u/4u NMOS diode, and three 1:1 copies (MOUTEA, MOUTGS, MOUTTC) draw
-2 uA out of the IB pin of the error amplifier, the gain stage and the transconductor. Each of those
-cells has its own PMOS reference diode on VIN, so it mirrors the current that the bias cell draws.
+IBIAS flows into MREFERENCE, a 4u/4u NMOS diode, and three copies draw the IB currents of the other
+cells: MOUTGS, 1:1, takes 2 uA from the gain stage, MOUTEA 1.03 uA from the error amplifier and MOUTTC
+1.07 uA from the transconductor. Each of those cells has its own PMOS reference diode on VIN, so it
+mirrors the current that the bias cell draws. The diodes of the error amplifier and the transconductor
+run at about half the current of their mirrors' units, which saves 2 uA of quiescent current. In the
+error amplifier the diode is two 8u/2u units in series (MBIAS and MBIASTOP), which at 1.03 uA sets the
+gate voltage of one unit at 2 uA. In the transconductor it is 2 um wide, 1:1 with MSINKSOURCE, and
+at 1.07 uA it gives the sink line the 1.07 uA that the cell was sized for. The two odd currents come
+from operating points at tt, so that every mirror in both cells keeps its current.
 
 EN is inverted and buffered on VIN into ENA_N and ENA. While EN is low, MPOWERDOWN grounds the mirror
 gate line, so the copies draw no current, and the error amplifier clamps PG to VIN.
@@ -53,7 +59,7 @@ MDELAYRESET empties CDELAY at once when EN falls.
      - high for about 8 us after EN rises
    * - IB_EA, IB_GS, IB_TC
      - output
-     - 2 uA drawn out of each block's IB pin
+     - 1.03, 2 and 1.07 uA drawn out of each block's IB pin
 
 Error amplifier
 ---------------
@@ -159,7 +165,7 @@ sheet. Their sizes were chosen on load-step transients at the five corners.
      - Miller capacitors and the 40 uA bleed
    * - IB
      - bias
-     - 2 uA drawn out of the pin
+     - 1.03 uA drawn out of the pin
    * - ENA
      - input
      - low clamps PG to VIN

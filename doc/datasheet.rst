@@ -7,10 +7,11 @@ sets the DC accuracy, and a feed-forward path (a wideband gain stage and a push-
 with a dead band) drives the pass gate on fast load steps. The block needs a 0.4 V reference and a
 2 uA bias current, and has a static enable.
 
-This edition describes the first transistor cut. Every figure comes from the schematic netlists with
-estimated wire loads. Only the gain stage and the error amplifier are drawn so far (see Area), and
-their extracted netlists are not in these figures yet. Figures marked unmet miss the specification and are
-listed in ``signoff/pending``.
+This edition describes the first transistor cut. The figures come from the gain stage's extracted
+netlist and the schematic netlists of the other cells with estimated wire loads. The error amplifier
+and the transconductor are drawn too (see Area), but their extracted netlists are not in these
+figures (see Known limitations). Figures marked unmet miss the specification and are listed in
+``signoff/pending``.
 
 Pins
 ----
@@ -52,9 +53,11 @@ Characteristics
 
 Corners: tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.5 V, -40 and 125 C, worst-case passives),
 fast_cold and fast_hot (ff, 2.0 V, -40 and 125 C, best-case passives). Load steps are 0 to 50 mA and
-back with 1 us edges into 100 pF. Source: ``signoff run signoff/crossldo.toml`` on commit a7370ba
-(2026-12-24), with the gain stage extracted from its layout and the other cells as schematic netlists
-with estimated wire loads.
+back with 1 us edges into 100 pF. Source: ``signoff sim signoff/crossldo.toml``, one bench and corner
+at a time, on commit 4eb540f (2026-12-25), with the gain stage extracted from its layout and the other
+cells as schematic netlists with estimated wire loads. The quiescent bench feeds exactly 2 uA into
+IBIAS; the other benches feed it from the same Norton source set to 2 uA, of which about 1.96 uA
+reaches the pin.
 
 .. list-table::
    :header-rows: 1
@@ -65,33 +68,33 @@ with estimated wire loads.
      - Specification
      - Status
    * - VOUT, settled at 0 and 50 mA
-     - 5.3 mV high
+     - 5.2 mV high
      - 2.7 to 9.2 mV high
      - within 24 mV
      - met
    * - Undershoot, 0 to 50 mA
-     - 206.4 mV
-     - 144.6 to 293.8 mV
+     - 209.3 mV
+     - 144.4 to 294.5 mV
      - at most 200 mV
      - unmet at tt, slow_hot, fast_hot
    * - Overshoot, 50 to 0 mA
-     - 192.2 mV
-     - 109.4 to 216.6 mV
+     - 184.3 mV
+     - 109.3 to 216.3 mV
      - at most 220 mV
      - met
    * - Recovery to 1%
      - 2.18 us
-     - 1.70 to 3.16 us
+     - 1.70 to 3.37 us
      - at most 3 us
      - unmet at fast_hot and slow_cold
    * - Phase margin, 0 / 1 / 50 mA
      - 66.5 / 71.7 / 73.0 deg
-     - 63.7 to 81.9 deg
+     - 63.6 to 81.9 deg
      - at least 45 deg
      - met
    * - Loop gain, 0 / 1 / 50 mA
      - 92.9 / 102.2 / 87.8 dB
-     - 50.9 to 104.1 dB
+     - 50.9 to 104.2 dB
      - at least 50 dB
      - met
    * - Load regulation, 0 to 50 mA
@@ -99,14 +102,14 @@ with estimated wire loads.
      - 0.41 mV at slow_cold, 1.5 V
      - at most 12 mV
      - met
-   * - Quiescent current, no load
-     - 148.9 uA
+   * - Quiescent current, no load, 2 uA into IBIAS
+     - 149.05 uA
      -
      - at most 150 uA at tt
      - met
    * - PSRR at 10 kHz, 50 mA, 1.8 V
      - 42.0 dB
-     - 41.1 to 43.2 dB
+     - 41.0 to 43.2 dB
      - at least 40 dB
      - met
    * - PSRR at 100 kHz, 50 mA, 1.8 V
@@ -115,8 +118,8 @@ with estimated wire loads.
      - 25 dB (stretch)
      - unmet
    * - Start-up from EN
-     - 9.0 us
-     - 7.7 to 14.4 us
+     - 9.1 us
+     - 7.6 to 14.4 us
      - at most 20 us
      - met
    * - Start-up from a VIN ramp of 10 us
@@ -126,36 +129,38 @@ with estimated wire loads.
      - met
    * - Gain-stage hysteresis, 10 mismatch samples a corner
      -
-     - 0.41 to 0.9997 mV
+     - 0.41 to 0.99989 mV
      - at most 1 mV
      - met
    * - Undershoot over that of the class-A baseline
-     - 0.258
-     - 0.209 to 0.264
+     - 0.261
+     - 0.209 to 0.265
      - below 0.6 (stretch)
      - met
    * - Untrimmed output error, 20 mismatch samples
-     - -7.0 to 17.2 mV at 3 sigma
+     - -8.0 to 19.1 mV at 3 sigma
      -
      - reported
      -
 
-Quiescent current by block at tt, from bench quiescent_blocks (``make review`` on commit a8f7dc2):
-error amplifier 22.8 uA, gain stage 32.6 uA, transconductor 10.1 uA, bias below 1 nA from VIN, pass
-device and divider 81.4 uA (the divider's 40 uA and the pass device's idle current, which the error
-amplifier's 40 uA bleed at VOUT raises), and 2 uA through IBIAS.
+Quiescent current by block at tt, with 2.00 uA into IBIAS, from bench quiescent_blocks (``signoff
+sim`` on commit 4eb540f): error amplifier 22.3 uA, gain stage 33.3 uA, transconductor 9.3 uA, bias
+below 1 nA from VIN, pass device and divider 82.2 uA (the divider's 40 uA and the pass device's idle
+current, which the error amplifier's 40 uA bleed at VOUT raises), and 2.00 uA through IBIAS. That
+leaves 0.95 uA to the limit.
 
 Known limitations, from the same runs:
 
 * Undershoot is above the 200 mV limit at tt and at the hot corners. The transconductor's dead band
   widens with temperature, and its drive for a 50 mV step at FB falls from 491 uA at slow_cold to
   2.5 uA at fast_hot (fast_path, ``make review`` on commit a8f7dc2).
-* Recovery takes 3.16 us at fast_hot and 3.01 us at slow_cold. During the 1 us fall the error
+* Recovery takes 3.37 us at fast_hot and 3.01 us at slow_cold. During the 1 us fall the error
   amplifier's boost up works in bursts, so the figure moves by tenths of a microsecond with small
   changes (``doc/failures.rst``).
 * The error amplifier and the transconductor are drawn, but the rows above use their schematics: on
-  the error amplifier's extraction the overshoot at fast_hot is 281.9 mV, past the limit, and the
-  recovery 3.5 to 4.2 us at tt, slow_cold and slow_hot (``doc/failures.rst``).
+  the error amplifier's extraction the overshoot at fast_hot is 285.9 mV, past the limit, and the
+  recovery 3.5 to 4.2 us at tt, slow_cold and slow_hot (load step on commit 4eb540f,
+  ``doc/failures.rst``).
 * The transconductor's offset is 13 mV at 3 sigma from the kit's matching data, and its tail at rest
   reaches 2.66 uA in one of 10 samples at fast_cold.
 
@@ -172,11 +177,11 @@ Area
 The gain stage, the error amplifier and the transconductor are drawn (``doc/layout.rst``). The gain
 stage is 63.0 um by 99.3 um, 6259 um2 with its guard ring, from ``signoff run signoff/gain_stage.toml``
 on commit ff2e9f9. The error amplifier is 162.9 um by 124.4 um, 20,276 um2 with its guard ring, from
-``signoff run signoff/error_amp.toml`` on commit a7370ba, with its capacitors over the device rows.
+``signoff run signoff/error_amp.toml`` on commit 4eb540f, with its capacitors over the device rows.
 The transconductor with its coupling is 70.5 um by 136.9 um, 9657 um2 with its guard ring, from
-``signoff run signoff/transconductor.toml`` on commit 7a42a17. The other cells are not drawn yet. The
+``signoff run signoff/transconductor.toml`` on commit 4eb540f. The other cells are not drawn yet. The
 device area, summed from the netlists by ``doc/area.py`` (gate W x L, MIM plate and rhigh body) on
-commit b75ae58, is a lower bound for the drawn area.
+commit 4eb540f, is a lower bound for the drawn area.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +191,7 @@ commit b75ae58, is a lower bound for the drawn area.
      - cap_cmim (um2)
      - rhigh (um2)
    * - error_amp
-     - 2197
+     - 2213
      - 14319
      - 341
    * - gain_stage
@@ -194,11 +199,11 @@ commit b75ae58, is a lower bound for the drawn area.
      - 1331
      - 0
    * - transconductor
-     - 253
+     - 252
      - 904
      - 1239
    * - bias
-     - 81
+     - 66
      - 3600
      - 340
    * - divider

@@ -277,6 +277,12 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - N from a sine at G's -180 deg frequency.
      - loop_fast.
      - Met as a bench; see R14.
+   * - R31
+     - low
+     - tt, exactly 2 uA into IBIAS: 150.99 uA against 150 uA; the bench had fed 1.96 uA.
+     - Bench feeds 2 uA; two reference diodes at half current.
+     - quiescent at tt.
+     - Met, 149.05 uA (``signoff sim`` on commit 4eb540f).
 
 Review runs
 -----------

@@ -46,6 +46,13 @@ The small step took its band from 90 mA
    own 45 mA in DC, so the band for the recovery was centred on VOUT at 90 and 95 mA: 0.976 V at
    slow_hot, where the recovery was then never found. The sweep now adds 0 to 5 mA to the sink.
 
+The start-up DC sweep stopped converging at tt
+   With the reference diodes at half current, the start-up bench's DC sweep at tt failed every
+   Newton, gmin and source step, and its transient fallback stopped with a time step too small,
+   while an ``op`` of the same circuit converged. The nodeset lacked VIN. With ``v(vin)={vdd}``
+   added the sweep converges at the five corners, and where both versions had converged the
+   start-up times agree within 1 ns.
+
 Whole regulator
 ---------------
 
@@ -53,6 +60,33 @@ The operating point did not converge
    With the fast path in place, ngspice's DC solution failed and its transient fallback left VOUT at
    VIN. A ``.nodeset`` of VOUT, FB and PG near regulation in each regulator bench lets Newton converge
    in a few iterations.
+
+Quiescent current 1 uA over the limit at the stated bias
+   The quiescent bench fed IBIAS from a 2 uA Norton source whose 20 Mohm shunt took 39 nA at the
+   pin, so 1.96 uA reached the bias cell and every current derived from it ran 2% low. Fed with
+   exactly 2 uA (``bench/bias_pin.inc``), the regulator drew 148.99 uA from VIN at tt, 150.99 uA
+   with the bias, against 150 uA. The budget had left about 1 uA. Three ways of taking out 2 uA or
+   more were run through the load step at the five corners on the sign-off view (gain stage
+   drawn), with the error amplifier extracted, and with all three drawn cells extracted
+   (``signoff sim`` on commit fabf8ec, each change made in the netlists):
+
+   * A 33 kohm divider (36.4 uA) gave 146.5 uA, and on the sign-off view every load-step figure
+     held or improved. With the error amplifier extracted, though, the overshoot at fast_hot rose
+     from 281.7 to 296.7 mV and the recovery from 2.31 to 5.62 us, and at slow_hot the recovery
+     rose from 3.95 to 7.66 us (3.97 to 6.64 us with all three cells extracted). The divider and the
+     bleed are what pull VOUT down after the falling edge. At 31.5 and 36 kohm the overshoot at
+     fast_hot was 289.6 and 302.9 mV, where changing only the divider's capacitor by 5% in area
+     moved it by 7 mV either way, and at 31.5 kohm the regulator cycled at 0 mA at slow_hot (17 mV
+     of ripple). The start-up bench's DC sweep at fast_cold also failed to converge. Not kept.
+   * The reference diodes of the error amplifier and the transconductor at half size and half
+     current, with the bias cell's copies halved, gave 146.5 uA. The series stack and the narrower
+     diode do not mirror exactly, so the error amplifier's currents fell by 3% (the bleed by 1.2 uA)
+     and the transconductor's by 7%. On the sign-off view the overshoot at slow_hot reached 221.2
+     mV, past its limit, and the recovery at fast_hot 5.97 us. Not kept.
+   * The same diodes with the bias cell's copies sized so that every mirror keeps its current
+     (1.03 uA into the error amplifier's stack, 1.07 uA into the transconductor's 2 um diode) gave
+     149.05 uA at tt. The load-step figures moved by 7% or less in all three views. This is the
+     design now (commit 4eb540f).
 
 Error amplifier
 ---------------

@@ -154,7 +154,7 @@ own above the rows took 40,196 um2.
 .. figure:: layout_error_amp.png
    :width: 80%
 
-   error_amp as built from ``layout/error_amp.tcl`` of commit a7370ba, drawn by ``make picture``
+   error_amp as built from ``layout/error_amp.tcl`` of commit 4eb540f, drawn by ``make picture``
    (``doc/layout_picture.py``) from ``build/gds/error_amp.gds``. The PNG carries the same note.
 
 From the bottom, the four rhigh resistors lie as six horizontal lines, with RHOLDDOWN and RHOLDUP
@@ -190,7 +190,8 @@ The matched groups are drawn as follows.
 - MMIRROR, MSUBTRACTUP, MSENSEDOWN and MSUBTRACTDOWN copy the loads in the same row with fingers of
   the same size. MMIRROR and MSENSEDOWN take the ends of four MSUBTRACTUP fingers, and the fifth
   MSUBTRACTUP finger sits between them and MSUBTRACTDOWN.
-- MBIAS and MINJECTRETURN take the ends of four MTAIL fingers, and the fifth MTAIL finger shares a
+- MBIAS and MBIASTOP, two fingers in series with a dummy beside MBIAS, and MINJECTRETURN take the
+  ends of four MTAIL fingers, and the fifth MTAIL finger shares a
   second diffusion with MBLEEDSOURCE. MINJECTDIODE is centred in the 16 fingers of MINJECT, with a
   dummy on VIN at each end.
 - MSTOPREF and MSTOPPG are ABBA single fingers, with dummies on VIN. MSINKDIODE and MINJECTSINK,
@@ -252,17 +253,17 @@ from 70.0 to 75.8 fF and VSTOP from 64.5 to 66.3 fF, and shortened the hold, cla
    * - DRC, the kit's KLayout deck
      - no violation (antennas and density not run)
    * - LVS, Magic and netgen
-     - 69 devices and 10 ports match
+     - 70 devices and 10 ports match
    * - Wiring capacitance (Magic, capacitance only)
-     - 1617 fF in all, 136.4 fF on PG and 289.7 fF on VOUT
+     - 1623 fF in all, 136.4 fF on PG and 290.1 fF on VOUT
    * - LU.b and wide-metal spacing, ``layout/rules.py``
      - no violation
    * - pg_low on the extracted error amplifier, PG loaded by the pass array's gate capacitance
      - 0.2 nV (slow_cold) to 0.44 mV (fast_hot), limit 0.15 V, no mismatch samples
 
-The checks come from ``signoff run signoff/error_amp.toml`` on commit a7370ba, with the Miller
-capacitors at 66.5 by 70 um and MSTOPFAST beside MREMUPDIODE (14 s of wall time on
-the shared 8 cores) and ``make rules``. The pg_low row holds PG's settled level after FB steps 100
+The checks come from ``signoff run signoff/error_amp.toml`` on commit 4eb540f, with the Miller
+capacitors at 66.5 by 70 um, MSTOPFAST beside MREMUPDIODE and MBIAS as two fingers in series, and
+from ``make rules``. The pg_low row holds PG's settled level after FB steps 100
 mV below VREF to the PG low limit of the headroom budget, at every corner. Its bench
 (``bench/error_amp_step.sp``) loads PG with 11 pF, the pass array's gate capacitance (bench
 pass_gate), so the row runs on the drawn cell alone and signoff judges it.
@@ -373,7 +374,7 @@ Transconductor
 .. figure:: layout_transconductor.png
    :width: 40%
 
-   transconductor as built from ``layout/transconductor.tcl`` of commit 7a42a17, drawn by
+   transconductor as built from ``layout/transconductor.tcl`` of commit 4eb540f, drawn by
    ``make picture`` (``doc/layout_picture.py``) from ``build/gds/transconductor.gds``. The PNG
    carries the same note.
 
@@ -558,8 +559,8 @@ corner (0.23%), from an ngspice operating point of the two forms run outside sig
 Transconductor results
 ----------------------
 
-From ``signoff run signoff/transconductor.toml`` on commit 7a42a17 (14 s of wall time on the shared
-8 cores) and ``make rules``.
+From ``signoff run signoff/transconductor.toml`` on commit 4eb540f, with MBIAS 2 um wide, and
+``make rules``.
 
 .. list-table::
    :header-rows: 1
@@ -580,7 +581,7 @@ From ``signoff run signoff/transconductor.toml`` on commit 7a42a17 (14 s of wall
      - caught by LVS (MPREM 12 um and MNREM 20 um wide in the layout)
 
 The row ``tail_headroom`` runs ``bench/transconductor_rest.sp``, the transconductor alone at rest with
-2 uA drawn from IB, both inputs at 0.7 V and PG held at VIN - 0.6 V through 100 kohm. It reads the
+1.07 uA drawn from IB, both inputs at 0.7 V and PG held at VIN - 0.6 V through 100 kohm. It reads the
 source-drain voltage of the tail (VIN - CS), averaged from 7 to 9 us after RESTORE falls. The limit of 0.2 V is the
 architecture's budget for VIN at 1.5 V at slow_cold, and the row holds it at every corner:
 
@@ -590,19 +591,18 @@ architecture's budget for VIN at 1.5 V at slow_cold, and the row holds it at eve
    * - Corner
      - Tail headroom
    * - tt
-     - 0.381 V
+     - 0.391 V
    * - slow_cold
-     - 0.333 V
+     - 0.341 V
    * - slow_hot
-     - 0.313 V
+     - 0.324 V
    * - fast_cold
-     - 0.406 V
+     - 0.412 V
    * - fast_hot
-     - 0.401 V
+     - 0.406 V
 
-The same bench prints the cell's supply current at rest, including the 2 uA that IB draws through
-MBIAS. It reads 10.5 uA at tt on the extracted cell and on the schematic alike, and 9.6 to 11.3 uA
-over the corners on the extracted cell. That is above the 5 uA that the architecture's current budget
+The same bench prints the cell's supply current at rest, including the current that IB draws through
+MBIAS. It reads 9.9 uA at tt and 9.1 to 10.7 uA over the corners on the extracted cell. That is above the 5 uA that the architecture's current budget
 gives the transconductor with its coupling bias. No row judges it here.
 
 Own rule checks
