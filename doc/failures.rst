@@ -85,8 +85,10 @@ Quiescent current 1 uA over the limit at the stated bias
      mV, past its limit, and the recovery at fast_hot 5.97 us. Not kept.
    * The same diodes with the bias cell's copies sized so that every mirror keeps its current
      (1.03 uA into the error amplifier's stack, 1.07 uA into the transconductor's 2 um diode) gave
-     149.05 uA at tt. The load-step figures moved by 7% or less in all three views. This is the
-     design now (commit 4eb540f).
+     149.05 uA at tt. Every load-step figure that misses its limit moved by 7% or less in all three
+     views. At fast_cold, where the rows hold, the overshoot rose by up to 9%, and with all three
+     cells extracted the recovery rose from 2.11 to 2.46 us. This is the design now (commit
+     4eb540f).
 
 Error amplifier
 ---------------
