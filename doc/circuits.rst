@@ -34,7 +34,9 @@ gate line, so the copies draw no current, and the error amplifier clamps PG to V
 RESTORE is high from EN until about 8 us later. ENA charges CDELAY (5.4 pF) through RDELAY (about
 2 Mohm), and the MRESTOREP/MRESTOREN inverter switches when DELAY crosses mid-supply, by which time VOUT
 has settled. The inverter devices are 4 um long to limit the crowbar current on this slow edge.
-MDELAYRESET empties CDELAY at once when EN falls.
+MDELAYRESET empties CDELAY at once when EN falls. With EN tied to VIN and a slow VIN ramp (200 us),
+DELAY follows ENA and RESTORE does not rise, so the gain stage and the transconductor keep the state
+that the ramp leaves on their gates.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +58,7 @@ MDELAYRESET empties CDELAY at once when EN falls.
      - buffered enable and its complement
    * - RESTORE
      - output
-     - high for about 8 us after EN rises
+     - high for about 8 us after EN rises with VIN already up
    * - IB_EA, IB_GS, IB_TC
      - output
      - 1.03, 2 and 1.07 uA drawn out of each block's IB pin

@@ -81,12 +81,13 @@ reaches the pin.
      - 184.3 mV
      - 109.3 to 216.3 mV
      - at most 220 mV
-     - met
+     - met with the error amplifier and transconductor as schematics; unmet on the extracted core
+       (see known limitations)
    * - Recovery to 1%
      - 2.18 us
      - 1.70 to 3.37 us
      - at most 3 us
-     - unmet at fast_hot and slow_cold
+     - unmet at fast_hot and slow_cold; on the extracted core it also misses at tt and slow_hot; of the five corners only fast_cold meets it there
    * - Phase margin, 0 / 1 / 50 mA
      - 66.5 / 71.7 / 73.0 deg
      - 63.6 to 81.9 deg
@@ -160,7 +161,8 @@ Known limitations, from the same runs:
 * The error amplifier and the transconductor are drawn, but the rows above use their schematics: on
   the error amplifier's extraction the overshoot at fast_hot is 285.9 mV, past the limit, and the
   recovery 3.5 to 4.2 us at tt, slow_cold and slow_hot (load step on commit 4eb540f,
-  ``doc/failures.rst``).
+  ``doc/failures.rst``). On the extracted core the overshoot also misses at 125 C for tt at 1.8 and
+  2.0 V, ss at 2.0 V and ff at 1.8 and 2.0 V, and at tt and 1.8 V from 90 C (load step with all three drawn cells extracted, on commit 4eb540f).
 * The transconductor's offset is 13 mV at 3 sigma from the kit's matching data, and its tail at rest
   reaches 2.66 uA in one of 10 samples at fast_cold.
 

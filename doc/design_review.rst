@@ -283,6 +283,12 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - Bench feeds 2 uA; two reference diodes at half current.
      - quiescent at tt.
      - Met, 149.05 uA (``signoff sim`` on commit 4eb540f).
+   * - R32
+     - medium
+     - Overshoot called met and recovery unmet at two corners, but on the extracted core both miss at 125 C; RESTORE stays low on a 200 us VIN ramp.
+     - Text corrected.
+     - load_step, all cells extracted.
+     - Open, misses listed.
 
 Review runs
 -----------

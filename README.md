@@ -33,8 +33,8 @@ The verdict is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with it
 | function_typical (VOUT error, settled) | at most 24 mV | 5.2 mV | tt | gain stage extracted | met |
 | function | at most 24 mV | 9.2 mV | slow_hot | gain stage extracted | met |
 | undershoot, 0 to 50 mA in 1 us | at most 200 mV | 294.5 mV | fast_hot | gain stage extracted | unmet (209.3 mV at tt, 144.4 at slow_cold, 162.1 at fast_cold, 275.4 at slow_hot) |
-| overshoot, 50 to 0 mA | at most 220 mV | 216.3 mV | slow_hot | gain stage extracted | met (109 to 184 mV at the other corners) |
-| recovery to 1% | at most 3 us | 3.37 us | fast_hot | gain stage extracted | unmet (3.01 us at slow_cold, 1.70 to 2.38 us at the other corners) |
+| overshoot, 50 to 0 mA | at most 220 mV | 216.3 mV | slow_hot | gain stage extracted | met with the error amplifier and transconductor as schematics (109 to 184 mV at the other corners); unmet on the extracted core (see known limitations in the datasheet) |
+| recovery to 1% | at most 3 us | 3.37 us | fast_hot | gain stage extracted | unmet (3.01 us at slow_cold, 1.70 to 2.38 us at the other corners); on the extracted core it also misses at tt and slow_hot; of the five corners only fast_cold meets it there |
 | phase margin at 0, 1, 50 mA | at least 45 deg | 63.6 deg | fast_cold, 0 mA | gain stage extracted | met |
 | loop gain at 0, 1, 50 mA | at least 50 dB | 50.9 dB | slow_hot, 50 mA | gain stage extracted | met |
 | load regulation, 0 to 50 mA | at most 12 mV | 0.41 mV | slow_cold | gain stage extracted | met |
