@@ -4,7 +4,7 @@
 set num_threads=1
 tran 10n 20u
 meas tran vbias_first avg v(ibias) from=18u to=20u
-let inorton = 2e-6 + vbias_first/20e6
+let inorton = 2e-6 + vbias_first/@rbias[resistance]
 alter @ibias[dc] = inorton
 set inorton = $&inorton
 .endc

@@ -25,7 +25,7 @@ tran 10n 20u
 * VIN current plus the current into the bias pin
 meas tran isupply avg i(vsupply) from=18u to=20u
 meas tran vbias_pin avg v(ibias) from=18u to=20u
-let ibias_pin_ua = ($inorton - vbias_pin/20e6)*1e6
+let ibias_pin_ua = ($inorton - vbias_pin/@rbias[resistance])*1e6
 let iq_ua = -isupply*1e6 + ibias_pin_ua
 echo "ibias_pin_ua = $&ibias_pin_ua"
 echo "iq_ua = $&iq_ua"

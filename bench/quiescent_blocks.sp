@@ -44,7 +44,7 @@ let iq_error_amp_ua = error_amp_ua*1e6
 let iq_gain_stage_ua = gain_stage_ua*1e6
 let iq_transconductor_ua = transconductor_ua*1e6
 let iq_pass_divider_ua = pass_and_divider_ua*1e6
-let ibias_pin_ua = ($inorton - vbias_pin/20e6)*1e6
+let ibias_pin_ua = ($inorton - vbias_pin/@rbias[resistance])*1e6
 echo "iq_bias_ua = $&iq_bias_ua"
 echo "iq_error_amp_ua = $&iq_error_amp_ua"
 echo "iq_gain_stage_ua = $&iq_gain_stage_ua"
