@@ -162,7 +162,8 @@ Known limitations, from the same runs:
   the error amplifier's extraction the overshoot at fast_hot is 285.9 mV, past the limit, and the
   recovery 3.5 to 4.2 us at tt, slow_cold and slow_hot (load step on commit 4eb540f,
   ``doc/failures.rst``). On the extracted core the overshoot also misses at 125 C for tt at 1.8 and
-  2.0 V, ss at 2.0 V and ff at 1.8 and 2.0 V, and at tt and 1.8 V from 90 C (load step with all three drawn cells extracted, on commit 4eb540f).
+  2.0 V, ss at 2.0 V and ff at 1.8 and 2.0 V, and at tt and 1.8 V from 90 C (load step with all
+  three drawn cells extracted, on commit 4eb540f).
 * The transconductor's offset is 13 mV at 3 sigma from the kit's matching data, and its tail at rest
   reaches 2.66 uA in one of 10 samples at fast_cold.
 

@@ -49,9 +49,10 @@ The small step took its band from 90 mA
 The start-up DC sweep stopped converging at tt
    With the reference diodes at half current, the start-up bench's DC sweep at tt failed every
    Newton, gmin and source step, and its transient fallback stopped with a time step too small,
-   while an ``op`` of the same circuit converged. The nodeset lacked VIN. With ``v(vin)={vdd}``
-   added the sweep converges at the five corners, and where both versions had converged the
-   start-up times agree within 1 ns.
+   while an ``op`` of the same circuit converged. The cause inside ngspice was not found: the same
+   sweep also converged with no nodeset at all. With ``v(vin)={vdd}`` added to the nodeset the sweep
+   converges at the five corners, and where both versions had converged the start-up times agree
+   within 1 ns.
 
 Whole regulator
 ---------------

@@ -23,8 +23,8 @@ when VOUT jumps. Every device is sg13_hv MOS, rhigh or cap_cmim.
 ## Results
 
 Figures from `signoff sim signoff/crossldo.toml`, one bench and corner at a time, on commit 4eb540f
-(2026-12-25). The gain stage is extracted from its layout; the error amplifier, transconductor, bias, pass array and divider are
-schematic netlists with estimated wire loads. Each row is judged at the five corners of the
+(2026-12-25). The gain stage is extracted from its layout; the error amplifier, transconductor, bias,
+pass array and divider are schematic netlists with estimated wire loads. Each row is judged at the five corners of the
 specification (tt 1.8 V 27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and 125 C) unless it names fewer.
 The verdict is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with its reason.
 
