@@ -156,14 +156,15 @@ Known limitations, from the same runs:
   widens with temperature, and its drive for a 50 mV step at FB falls from 491 uA at slow_cold to
   2.5 uA at fast_hot (fast_path, ``make review`` on commit a8f7dc2).
 * Recovery takes 3.37 us at fast_hot and 3.01 us at slow_cold. During the 1 us fall the error
-  amplifier's boost up works in bursts, so the figure moves by tenths of a microsecond with small
-  changes (``doc/failures.rst``).
+  amplifier's boost up works in bursts, so the figure moves by microseconds with small changes of
+  bias or temperature, and on the extracted core the bursts last longer at some temperatures between
+  the corners than at the corners (``doc/failures.rst``).
 * The error amplifier and the transconductor are drawn, but the rows above use their schematics: on
   the error amplifier's extraction the overshoot at fast_hot is 285.9 mV, past the limit, and the
   recovery 3.5 to 4.2 us at tt, slow_cold and slow_hot (load step on commit 4eb540f,
   ``doc/failures.rst``). On the extracted core the overshoot also misses at 125 C for tt at 1.8 and
-  2.0 V, ss at 2.0 V and ff at 1.8 and 2.0 V, and at tt and 1.8 V from 90 C (load step with all
-  three drawn cells extracted, on commit 4eb540f).
+  2.0 V, ss at 2.0 V and ff at 1.8 and 2.0 V, and at tt and 1.8 V from a temperature between 27 and
+  90 C upward (load step with all three drawn cells extracted, on commit 4eb540f).
 * The transconductor's offset is 13 mV at 3 sigma from the kit's matching data, and its tail at rest
   reaches 2.66 uA in one of 10 samples at fast_cold.
 

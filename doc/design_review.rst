@@ -289,6 +289,12 @@ stage extracted from its layout and the other cells as schematics, unless the en
      - Text corrected.
      - load_step, all cells extracted.
      - Open, misses listed.
+   * - R33
+     - medium
+     - Extracted core: overshoot named as missing only from 90 C at tt, 1.8 V; recovery said to move by tenths of a us, not microseconds.
+     - Text corrected.
+     - load_step, all cells extracted.
+     - Open, misses listed.
 
 Review runs
 -----------
