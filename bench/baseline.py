@@ -24,6 +24,8 @@ def write_deck(folder, regulator):
     text = text.replace(".include netlist/", f".include {ROOT}/netlist/").replace(".include bench/", f".include {ROOT}/bench/")
     if regulator == "baseline":
         text = text.replace("en crossldo\n", "en baseline\n").replace("v(xdut.xcore.pg)", "v(xdut.pg)")
+        # the baseline amplifier has no boost up, so that node leaves the nodeset
+        text = text.replace(" v(xdut.xcore.xea.boost_up_bias)={vdd-0.002}", "")
         text = text.replace(f".include {ROOT}/netlist/crossldo.spice\n", f".include {ROOT}/netlist/baseline.spice\n")
         # the baseline has no transconductor, so the replicas of its output devices go
         text = text.replace(f".include {ROOT}/bench/drive_replica.inc\n", "")

@@ -14,8 +14,11 @@ venable enable 0 {vdd}
 renable enable en 10k
 
 xdut vin 0 vout vref ibias en crossldo
-* the operating point needs a start near regulation to converge
-.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0
+* the operating point needs a start near regulation to converge. The error amplifier's boost-up
+* diode carries almost no current at rest, so its node floats a few mV below VIN, and without a
+* start there Newton fails at tt and the 60 us transient fallback leaves the node 0.24 V low, which
+* reads 3 mV more undershoot at tt; a start at VIN itself also failed at tt
+.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0 v(xdut.xcore.xea.boost_up_bias)={vdd-0.002}
 cload vout 0 100p
 iload vout 0 pwl(0 0 {t_rise} 0 {t_rise+t_edge} {iload_high} {t_fall} {iload_high} {t_fall+t_edge} 0)
 * the DC sweep moves this source, since a PWL source keeps its own value in DC

@@ -12,8 +12,9 @@ venable enable 0 {vdd}
 renable enable en 10k
 
 xdut vin 0 vout vref ibias en crossldo
-* the operating point needs a start near regulation to converge
-.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0
+* the operating point needs a start near regulation, with the error amplifier's boost-up diode
+* just below VIN, where it floats at rest (bench/load_step.sp)
+.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0 v(xdut.xcore.xea.boost_up_bias)={vdd-0.002}
 cload vout 0 100p
 iload vout 0 pwl(0 45m 4u 45m 5u 50m 16u 50m 17u 45m)
 * the DC sweep moves this source, since a PWL source keeps its own value in DC: the PWL

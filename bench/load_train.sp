@@ -13,8 +13,9 @@ venable enable 0 {vdd}
 renable enable en 10k
 
 xdut vin 0 vout vref ibias en crossldo
-* the operating point needs a start near regulation to converge
-.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0
+* the operating point needs a start near regulation, with the error amplifier's boost-up diode
+* just below VIN, where it floats at rest (bench/load_step.sp)
+.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.xcore.pg)=1.0 v(xdut.xcore.xea.boost_up_bias)={vdd-0.002}
 cload vout 0 100p
 * rising edges at 4 and 12 us, falling at 8 and 24 us
 iload vout 0 pwl(0 0 4u 0 5u 50m 8u 50m 9u 0 12u 0 13u 50m 24u 50m 25u 0)
