@@ -53,11 +53,12 @@ Characteristics
 
 Corners: tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.5 V, -40 and 125 C, worst-case passives),
 fast_cold and fast_hot (ff, 2.0 V, -40 and 125 C, best-case passives). Load steps are 0 to 50 mA and
-back with 1 us edges into 100 pF. Source: ``signoff sim signoff/crossldo.toml``, one bench and corner
-at a time, on commit 4eb540f (2026-12-25), with the gain stage extracted from its layout and the other
-cells as schematic netlists with estimated wire loads. The quiescent bench feeds exactly 2 uA into
-IBIAS; the other benches feed it from the same Norton source set to 2 uA, of which about 1.96 uA
-reaches the pin.
+back with 1 us edges into 100 pF. Source: ``signoff sim signoff/crossldo.toml``, one bench and
+corner at a time, on commit 4eb540f (2026-12-25), with the gain stage extracted from its layout and
+the other cells as schematic netlists with estimated wire loads; the load step and the baseline
+ratio at tt are from commit b15eaf8, whose load-step benches start from the DC rest at tt. The
+quiescent bench feeds exactly 2 uA into IBIAS; the other benches feed it from the same Norton source
+set to 2 uA, of which about 1.96 uA reaches the pin.
 
 .. list-table::
    :header-rows: 1
@@ -68,23 +69,23 @@ reaches the pin.
      - Specification
      - Status
    * - VOUT, settled at 0 and 50 mA
-     - 5.2 mV high
+     - 5.3 mV high
      - 2.7 to 9.2 mV high
      - within 24 mV
      - met
    * - Undershoot, 0 to 50 mA
-     - 209.3 mV
+     - 206.5 mV
      - 144.4 to 294.5 mV
      - at most 200 mV
      - unmet at tt, slow_hot, fast_hot
    * - Overshoot, 50 to 0 mA
-     - 184.3 mV
+     - 191.7 mV
      - 109.3 to 216.3 mV
      - at most 220 mV
      - met with the error amplifier and transconductor as schematics; unmet on the extracted core
        (see known limitations)
    * - Recovery to 1%
-     - 2.18 us
+     - 2.17 us
      - 1.70 to 3.37 us
      - at most 3 us
      - unmet at fast_hot and slow_cold; on the extracted core it also misses at tt and slow_hot; of the five corners only fast_cold meets it there
@@ -134,7 +135,7 @@ reaches the pin.
      - at most 1 mV
      - met
    * - Undershoot over that of the class-A baseline
-     - 0.261
+     - 0.258
      - 0.209 to 0.265
      - below 0.6 (stretch)
      - met

@@ -23,17 +23,19 @@ when VOUT jumps. Every device is sg13_hv MOS, rhigh or cap_cmim.
 ## Results
 
 Figures from `signoff sim signoff/crossldo.toml`, one bench and corner at a time, on commit 4eb540f
-(2026-12-25). The gain stage is extracted from its layout; the error amplifier, transconductor, bias,
-pass array and divider are schematic netlists with estimated wire loads. Each row is judged at the five corners of the
-specification (tt 1.8 V 27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and 125 C) unless it names fewer.
-The verdict is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with its reason.
+(2026-12-25); the load step and the baseline ratio at tt are from commit b15eaf8, whose load-step
+benches start from the DC rest at tt (the other corners read as before). The gain stage is extracted
+from its layout; the error amplifier, transconductor, bias, pass array and divider are schematic
+netlists with estimated wire loads. Each row is judged at the five corners of the specification (tt
+1.8 V 27 C; ss 1.5 V -40 and 125 C; ff 2.0 V -40 and 125 C) unless it names fewer. The verdict is
+SIGNOFF OPEN: every unmet row stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| function_typical (VOUT error, settled) | at most 24 mV | 5.2 mV | tt | gain stage extracted | met |
+| function_typical (VOUT error, settled) | at most 24 mV | 5.3 mV | tt | gain stage extracted | met |
 | function | at most 24 mV | 9.2 mV | slow_hot | gain stage extracted | met |
-| undershoot, 0 to 50 mA in 1 us | at most 200 mV | 294.5 mV | fast_hot | gain stage extracted | unmet (209.3 mV at tt, 144.4 at slow_cold, 162.1 at fast_cold, 275.4 at slow_hot) |
-| overshoot, 50 to 0 mA | at most 220 mV | 216.3 mV | slow_hot | gain stage extracted | met with the error amplifier and transconductor as schematics (109 to 184 mV at the other corners); unmet on the extracted core (see known limitations in the datasheet) |
+| undershoot, 0 to 50 mA in 1 us | at most 200 mV | 294.5 mV | fast_hot | gain stage extracted | unmet (206.5 mV at tt, 144.4 at slow_cold, 162.1 at fast_cold, 275.4 at slow_hot) |
+| overshoot, 50 to 0 mA | at most 220 mV | 216.3 mV | slow_hot | gain stage extracted | met with the error amplifier and transconductor as schematics (109 to 192 mV at the other corners); unmet on the extracted core (see known limitations in the datasheet) |
 | recovery to 1% | at most 3 us | 3.37 us | fast_hot | gain stage extracted | unmet (3.01 us at slow_cold, 1.70 to 2.38 us at the other corners); on the extracted core it also misses at tt and slow_hot; of the five corners only fast_cold meets it there |
 | phase margin at 0, 1, 50 mA | at least 45 deg | 63.6 deg | fast_cold, 0 mA | gain stage extracted | met |
 | loop gain at 0, 1, 50 mA | at least 50 dB | 50.9 dB | slow_hot, 50 mA | gain stage extracted | met |
@@ -48,8 +50,8 @@ The verdict is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with it
 | stretch: PSRR at 100 kHz | at least 25 dB | 9.8 dB | slow_hot | gain stage extracted | unmet (13.0 to 20.0 dB elsewhere) |
 | stretch: untrimmed output error, 20 samples | reported | -8.0 to 19.1 mV (3 sigma about the mean) | tt | gain stage extracted | reported |
 
-The load step at tt took 39 and 46 s in one ngspice
-thread in two runs of `make bench-time` on commit 5bdae8e (budget 1 minute).
+The load step at tt took 44 and 43 s in one ngspice thread in two runs of `make bench-time` on
+commit b15eaf8 (budget 1 minute).
 
 Drawn cells, each from its own configuration (`doc/layout.rst`):
 
@@ -115,10 +117,10 @@ row names another run, with the gain stage extracted and the other cells as sche
 | pass gate capacitance at that point | 10.0 pF at slow_hot, 10.9 pF at tt, 11.5 pF at fast_cold | `make review`, bench pass_gate |
 | gain stage gain and bandwidth, loaded, drawn | 4.35 at 21.1 MHz at tt; 4.17 to 6.19 at 14.0 to 25.9 MHz over the corners | `make review`, bench gain_stage_ac |
 | fast path drive into the real gate for a 50 mV step at FB | 110 uA at tt; 5 uA at fast_hot to 491 uA at slow_cold | `make review`, bench fast_path |
-| pass current 1.2 mA after the load edge starts | 34.6 ns at tt, 30.1 to 37.4 ns over the corners | `signoff sim` on commit 4eb540f, bench load_step |
+| pass current 1.2 mA after the load edge starts | 34.5 ns at tt, 30.1 to 37.4 ns over the corners | `signoff sim` on commit b15eaf8 (tt) and 4eb540f, bench load_step |
 | loop crossover at 50 mA | 222 kHz at tt, 78 to 300 kHz over the corners | `signoff sim` on commit 4eb540f, bench loop |
 | quiescent current by block at tt | error amplifier 22.3 uA, gain stage 33.3 uA, transconductor 9.3 uA, bias below 1 nA, pass device and divider 82.2 uA, IBIAS 2.00 uA | `signoff sim` on commit 4eb540f, bench quiescent_blocks |
-| load step run time at tt, one ngspice thread | 27 and 42 s (budget 1 minute) | `make bench-time`, wall time |
+| load step run time at tt, one ngspice thread | 44 and 43 s (budget 1 minute) | `make bench-time` on commit b15eaf8, wall time |
 
 ## Folders
 
