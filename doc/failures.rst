@@ -63,8 +63,8 @@ The load step at tt started from a 60 us transient, not from rest
    undershoot and 184.2 mV of overshoot, and took 70 and 72 s in ``make bench-time`` against its 1
    minute budget (commit 14b8418; 48 s on commit e5b60c8, before the bias change). The load-step
    decks now start that node 2 mV below VIN (a start at VIN itself still failed at tt). The
-   operating point converges at the five corners, and the step at tt reads 206.5 mV of undershoot,
-   as on commit e5b60c8, and 191.7 mV of overshoot, and takes 43 and 44 s (commit b15eaf8). The
+   operating point converges at the five corners, and the step at tt reads 206.47 mV of undershoot
+   (206.45 on commit e5b60c8) and 191.7 mV of overshoot, and takes 43 and 44 s (commit b15eaf8). The
    circuit is unchanged, so how long the regulator has rested still moves its step at tt by a few
    mV; a keeper that holds the node at VIN at rest has not been tried. The accuracy and PSRR decks
    still take the fallback in some samples and corners, as they did before the bias change; with the
